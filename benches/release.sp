@@ -1,0 +1,62 @@
+* ERIPA release after a 300 to 30 mV amplitude step
+
+.include netlist/eripa.spice
+
+* SUPPLY AND POWER-DOWN
+Vdd vdd 0 {vdd}
+Vpd pdsrc 0 pwl(0 {vdd} 0.3u {vdd} 0.305u 0)
+Rpd pdsrc pd 1k
+
+* CARRIER
+* The step falls on the zero crossing at 28 periods.
+.param fc=6.78e6 tc={1/fc}
+Venv env 0 pwl(0 0.3 {28*tc} 0.3 {28*tc+1n} 0.03 {56*tc} 0.03)
+Bsp sp 0 V = 0.9 + 0.5*v(env)*sin(2*pi*fc*time)
+Bsn sn 0 V = 0.9 - 0.5*v(env)*sin(2*pi*fc*time)
+Rsp sp inp 1k
+Rsn sn inn 1k
+
+* DETECTOR
+Xdut inp inn pd out vdd 0 eripa
+Cload out 0 1p
+
+.control
+set num_threads=1
+save v(out)
+tran 0.5n 8.26u
+
+let tc = 1/6.78e6
+let tstep = 28*tc
+let t1 = tstep - 10*tc
+let t3 = 51*tc
+let t4 = 56*tc
+let before = -1
+let final = -1
+meas tran before avg v(out) from=$&t1 to=$&tstep
+meas tran final avg v(out) from=$&t3 to=$&t4
+if before <= 0 | final = -1
+  echo "release_error: a measure is missing"
+  quit 1
+end
+
+* BAND OF 3 MV INPUT-REFERRED
+* The gain is taken from this run, as the settled output at 300 mV over 300 mV.
+let gain = before/0.3
+let band = 3e-3*gain
+let outside = abs(v(out) - final) - band
+let tlast = -1
+meas tran tlast when outside=0 cross=last from=$&tstep
+if tlast < tstep
+  echo "release_error: the output never enters the band"
+  quit 1
+end
+
+let t_release_us = 1e6*(tlast - tstep)
+let out_before_mv = 1000*before
+let out_final_mv = 1000*final
+echo "t_release_us = $&t_release_us"
+echo "out_before_mv = $&out_before_mv"
+echo "out_final_mv = $&out_final_mv"
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""ERIPA amplitude detector: measurements on the benches' output."""
