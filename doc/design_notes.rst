@@ -24,6 +24,18 @@ bench took 138 s; with ngspice's default it takes 26 s and gives the same figure
 printed digits at the points compared (hold bench, capture error and gains). Fix: the
 option was removed from signoff/eripa.toml.
 
+**The supply bench stopped at its second run.** Its delay loop kept the delay in a vector
+made with ``let``, which belongs to the plot that was current; after the next ``tran``
+the vector was gone and ``alterparam dly=`` had no value, so ngspice stopped the run
+(supply bench, first attempt). Fix: the seven delayed runs are written out one by one,
+the bench prints how many it made, and the post-processing fails unless it finds
+exactly that many waveforms.
+
+**The timing bench left out the hold block's own delay.** It compared the control edges
+with irect's peak, so a delay inside the hold block was not seen. Fix: a copy of irect
+feeds a hold block in the bench, and the margin is taken at its track switch opening
+(timing bench: 18.3 degrees at 30 mV, 38.3 at 300 mV, worst cases).
+
 Control paths (eripa_ctrl)
 --------------------------
 
