@@ -7,7 +7,7 @@ CONFIG := signoff/eripa.toml
 CORNER ?= tt_1v80_27C
 PYTHON ?= python3
 
-.PHONY: all netlist detector test signoff sim clean
+.PHONY: all netlist detector test signoff sim mismatch crossings clean
 
 all: netlist
 
@@ -38,6 +38,29 @@ test: netlist
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# RUNS KEPT OUTSIDE CI
+# Their records go to doc/, failures included.
+MISMATCH_SEEDS := 50
+CROSSINGS := ss_1v62_125C ff_1v62_125C ff_1v98_m40C sf_1v80_27C fs_1v80_27C \
+  tt_1v80_27C_rc_high tt_1v80_27C_rc_low
+SHORTEST := bias ota rect hold holdloop ctrl
+JOBS ?= 4
+
+mismatch: netlist
+	signoff sim $(CONFIG) ripple --corner tt_1v80_27C --samples $(MISMATCH_SEEDS) \
+	  --out build/signoff/mismatch > build/signoff/mismatch.log 2>&1 || true
+	$(PYTHON) -m eripa.records mismatch build/signoff/mismatch/spec/values.csv ripple_mismatch \
+	  doc/mismatch.rst "make mismatch"
+
+# A bench that misses a row exits non-zero; the record keeps its table all the same.
+crossings: netlist
+	@rm -rf build/signoff/crossings && mkdir -p build/signoff/crossings
+	for corner in $(CROSSINGS); do for bench in $(SHORTEST); do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out build/signoff/crossings/$${0}_$$1 > build/signoff/crossings/$${0}_$$1.log 2>&1 || true'
+	$(PYTHON) -m eripa.records crossings doc/crossings.rst "make crossings" \
+	  $(foreach corner,$(CROSSINGS),$(foreach bench,$(SHORTEST),build/signoff/crossings/$(bench)_$(corner)))
 
 clean:
 	rm -rf build

@@ -104,11 +104,13 @@ if failed > 0
   quit 1
 end
 let margin_min = min(least, least300)
+let margin_max = max(most, most300)
 echo "margin_300_min_deg = $&least300"
 echo "margin_300_max_deg = $&most300"
 echo "margin_30_min_deg = $&least"
 echo "margin_30_max_deg = $&most"
 echo "margin_min_deg = $&margin_min"
+echo "margin_max_deg = $&margin_max"
 .endc
 
 .end

@@ -1,12 +1,87 @@
 Design notes
 ============
 
-Each failure met while building the first cut, with its cause and its fix. Figures name
+Each failure met while building the detector, with its cause and its fix. Figures name
 the run that made them. "Bench" means a committed deck under benches/ run with
-``signoff sim signoff/eripa.toml BENCH --corner tt_1v80_27C`` on the schematic netlists.
+``signoff sim signoff/eripa.toml BENCH --corner CORNER`` on the schematic netlists.
 "Scratch run" means a deck that was run once to find a cause and is not kept; its
-circuit and conditions are given so that it can be repeated. All figures are at
-tt_1v80_27C on the schematic; nothing here is from an extracted layout or from the model.
+circuit and conditions are given so that it can be repeated. Figures without a corner
+are at tt_1v80_27C. Every figure here is from the schematic; nothing is from an
+extracted layout or from the model.
+
+Corners of the first cut
+------------------------
+
+The first cut met its rows at tt_1v80_27C only. We ran the ota, rect, hold, holdloop
+and ctrl benches of that cut (commit "Design notes: supply and timing bench failures")
+once at each corner and wrote the detector's gain at 300 mV as the product of the block
+gains. Figures are ss_1v62_m40C / tt_1v80_27C / ff_1v98_125C. At ss and ff the rect
+bench's own checks stopped the run, so its figures there were read from the run's log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block figure (bench)
+     - ss
+     - tt
+     - ff
+   * - OTA B·Gm (ota), uS
+     - 22.38
+     - 25.35
+     - 30.04
+   * - OTA B·Gm·Rdeg, Rdeg 17.12 / 15.65 / 14.30 kOhm
+     - 0.383
+     - 0.397
+     - 0.430
+   * - Rectifier peak over OTA peak current at 300 mV (rect), rest current included
+     - 0.968
+     - 1.028
+     - 1.146
+   * - Rectifier rest current (rect), uA
+     - 0.036
+     - 0.215
+     - 1.20
+   * - Rectifier halves at 300 mV (rect), uA
+     - 6.59, 6.41
+     - 7.72, 7.91
+     - 9.68, 10.97
+   * - Hold transimpedance at full scale (hold), kOhm
+     - 37.63
+     - 37.65
+     - 36.51
+   * - Hold current gain, transimpedance over RL (40.40 / 36.92 / 33.77 kOhm)
+     - 0.931
+     - 1.020
+     - 1.081
+   * - Hold capture at a tenth against full scale (hold), %
+     - −3.1
+     - +15.2
+     - +38.9
+   * - Product B·Gm × rectifier × hold transimpedance
+     - 0.815
+     - 0.981
+     - 1.257
+   * - Transfer slope of the detector (transfer)
+     - 0.794
+     - 1.018
+     - 1.210
+   * - Control lateness, earliest and latest edge (ctrl), deg
+     - 50.3, 77.3
+     - 11.5, 27.6
+     - −8.4, 3.8
+   * - Hold-loop phase margin (holdloop), deg
+     - 15.2
+     - 29.0
+     - 43.3
+
+The product follows the detector's slope within 4 %; the rest is the hold instant in the
+detector against the clean current of the hold bench. Every factor moves with the
+corner, and each for the reason given in the review of the first cut: the OTA's
+degeneration follows gm, the rectifier's rest current follows the absolute quiescent
+current of its crossover stage, the hold gain follows the capture delay of four long
+inverters, and the control edges follow vdd less the thresholds of self-biased
+inverters. The changes below replace each with a ratio of like parts.
 
 Simulator set-up
 ----------------
