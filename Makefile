@@ -14,9 +14,9 @@ all: netlist
 # SCHEMATICS
 netlist: $(NETLISTS)
 
-# eripa_hold.sch is typed out by its generator
-xschem/eripa_hold.sch: xschem/eripa_hold.py
-	$(PYTHON) xschem/eripa_hold.py
+# eripa_ctrl.sch and eripa_hold.sch are typed out by their scripts
+xschem/eripa_%.sch: xschem/eripa_%.py xschem/typeout.py
+	$(PYTHON) $<
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem build/home/$*/.xschem
@@ -48,7 +48,7 @@ SHORTEST := bias ota rect hold holdloop ctrl
 JOBS ?= 4
 
 mismatch: netlist
-	signoff sim $(CONFIG) ripple --corner tt_1v80_27C --samples $(MISMATCH_SEEDS) \
+	signoff sim $(CONFIG) ripple --corner tt_1v80_27C --samples $(MISMATCH_SEEDS) -j $(JOBS) \
 	  --out build/signoff/mismatch > build/signoff/mismatch.log 2>&1 || true
 	$(PYTHON) -m eripa.records mismatch build/signoff/mismatch/spec/values.csv ripple_mismatch \
 	  doc/mismatch.rst "make mismatch"

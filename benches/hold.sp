@@ -1,14 +1,24 @@
 ERIPA dual peak hold, capture of a clean rectified current
 
 * SUPPLIES
+* Each group of hold blocks has its own reference, as in the detector.
 vsup vdd 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 0.3u {vdd} 0.305u 0)
 xbias pd nbias ncas pbias pcas ok vdd 0 eripa_bias
+xbiase pd nbiase ncase pbiase pcase oke vdd 0 eripa_bias
+xbiass pd nbiass ncass pbiass pcass oks vdd 0 eripa_bias
+xbiasab pd nbiasab ncasab pbiasab pcasab okab vdd 0 eripa_bias
 
-* CONTROL AND POLARITY, EDGES 15 DEGREES AFTER THE PEAKS
-.param fc=6.78e6 tc={1/fc} late={15/360/6.78e6}
+* CONTROL AND POLARITY
+* The main pair sees the control edges 15 degrees after the current's peaks, the
+* early and late pairs 5 and 35 degrees after.
+.param fc=6.78e6 tc={1/fc} late={15/360/6.78e6} early={5/360/6.78e6} slow={35/360/6.78e6}
 vvc1 vc1 0 pulse(0 {vdd} {0.75*tc+late} 1n 1n {tc/2-1n} {tc})
 vvc2 vc2 0 pulse({vdd} 0 {0.75*tc+late} 1n 1n {tc/2-1n} {tc})
+vvc1e vc1e 0 pulse(0 {vdd} {0.75*tc+early} 1n 1n {tc/2-1n} {tc})
+vvc2e vc2e 0 pulse({vdd} 0 {0.75*tc+early} 1n 1n {tc/2-1n} {tc})
+vvc1s vc1s 0 pulse(0 {vdd} {0.75*tc+slow} 1n 1n {tc/2-1n} {tc})
+vvc2s vc2s 0 pulse({vdd} 0 {0.75*tc+slow} 1n 1n {tc/2-1n} {tc})
 vpol pol 0 pulse(0 {vdd} 0 1n 1n {tc/2-1n} {tc})
 vlost lost 0 0
 
@@ -20,30 +30,81 @@ xtenth xtenth pol vc1 vc2 lost outtenth pd ok nbias ncas pbias pcas vdd 0 eripa_
 cfull outfull 0 1p
 ctenth outtenth 0 1p
 
+bfulle vdd xfulle i = 0.03u + 7.6u*abs(sin(2*pi*fc*time))
+btenthe vdd xtenthe i = 0.03u + 0.76u*abs(sin(2*pi*fc*time))
+xfulle xfulle pol vc1e vc2e lost outfulle pd oke nbiase ncase pbiase pcase vdd 0 eripa_hold
+xtenthe xtenthe pol vc1e vc2e lost outtenthe pd oke nbiase ncase pbiase pcase vdd 0 eripa_hold
+cfulle outfulle 0 1p
+ctenthe outtenthe 0 1p
+
+bfulls vdd xfulls i = 0.03u + 7.6u*abs(sin(2*pi*fc*time))
+btenths vdd xtenths i = 0.03u + 0.76u*abs(sin(2*pi*fc*time))
+xfulls xfulls pol vc1s vc2s lost outfulls pd oks nbiass ncass pbiass pcass vdd 0 eripa_hold
+xtenths xtenths pol vc1s vc2s lost outtenths pd oks nbiass ncass pbiass pcass vdd 0 eripa_hold
+cfulls outfulls 0 1p
+ctenths outtenths 0 1p
+
+* HOLDER A AGAINST HOLDER B
+* A steady full-scale current is held by B (vc1 high from 1 us) and then by A (vc1 low
+* 10.5 carrier periods later). Each output is read at the end of its phase, so the
+* difference is the mismatch of the two holder paths.
+* The two edges lie half a period apart against pol, as the positive and negative peaks
+* do. The IL_high window follows q xor pol, so with edges at unrelated phases each holder
+* takes T at a different point of the window's ripple, which read as a 7 % A/B difference.
+vvc1ab vc1ab 0 pwl(0 0 1u 0 1.001u {vdd} {1u+10.5*tc} {vdd} {1.001u+10.5*tc} 0)
+vvc2ab vc2ab 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 {1u+10.5*tc} 0 {1.001u+10.5*tc} {vdd})
+iab vdd xab dc 7.6u
+xab xab pol vc1ab vc2ab lost outab pd okab nbiasab ncasab pbiasab pcasab vdd 0 eripa_hold
+cab outab 0 1p
+
+* RL REPLICA
+* Same res_high_po W and L as RL, biased near the full-scale output, so the gain can be
+* divided by RL at this corner.
+vrl rlp 0 0.3
+xrl rlp 0 0 sky130_fd_pr__res_high_po W=1 L=119.5 mult=1 m=1
+
 .control
 set num_threads=1
-save v(vdd) v(outfull) v(outtenth) v(xfull) v(xtenth) v(xfull.t) v(ok) i(vsup)
+save v(vdd) v(outfull) v(outtenth) v(outfulle) v(outtenthe) v(outfulls) v(outtenths) v(outab) v(xfull) v(xfull.t) v(ok) i(vsup) i(vrl)
 tran 0.2n 4u
 let fail = 0
 
 * SETTLED OUTPUTS
 let of = -1
 let ot = -1
+let ofe = -1
+let ote = -1
+let ofs = -1
+let ots = -1
+let oab = -1
+let oba = -1
 let xmax = -1
 let xmin = -1
 let tmax = -1
 let peak = -1
 let isup = 1
+let irl = 1
 meas tran of avg v(outfull) from=3u to=4u
 meas tran ot avg v(outtenth) from=3u to=4u
+meas tran ofe avg v(outfulle) from=3u to=4u
+meas tran ote avg v(outtenthe) from=3u to=4u
+meas tran ofs avg v(outfulls) from=3u to=4u
+meas tran ots avg v(outtenths) from=3u to=4u
+meas tran oba avg v(outab) from=2.4u to=2.5u
+meas tran oab avg v(outab) from=3.9u to=4u
 meas tran xmax max v(xfull) from=3u to=4u
 meas tran xmin min v(xfull) from=3u to=4u
 meas tran tmax max v(xfull.t) from=3u to=4u
 meas tran peak max v(outfull) from=0.3u to=4u
 meas tran isup avg i(vsup) from=3u to=4u
+meas tran irl avg i(vrl) from=3u to=4u
 let vnom = -1
 meas tran vnom avg v(vdd) from=3u to=4u
-if of <= 0 | ot <= 0 | xmax <= 0 | xmin <= 0 | tmax <= 0 | peak <= 0 | isup > 0
+if of <= 0 | ot <= 0 | ofe <= 0 | ote <= 0 | ofs <= 0 | ots <= 0 | oab <= 0 | oba <= 0
+  echo "hold_error: an output measure is missing"
+  quit 1
+end
+if xmax <= 0 | xmin <= 0 | tmax <= 0 | peak <= 0 | isup > 0 | irl >= 0 | vnom <= 0
   echo "hold_error: a measure is missing"
   quit 1
 end
@@ -52,12 +113,22 @@ end
 let gain_full = of/7.6e-3
 let gain_tenth = ot/0.76e-3
 let capture = 100*(gain_tenth/gain_full - 1)
+let capture_early = 100*(ote/ofe*10 - 1)
+let capture_late = 100*(ots/ofs*10 - 1)
+let rl_kohm = -0.3/irl*1e-3
+let current_gain = gain_full/rl_kohm
+let ab = 100*(oab - oba)/(0.5*(oab + oba))
 let headroom = vnom - xmax
 let overshoot = 100*(peak/of - 1)
 let iua = -1e6*isup
 echo "hold_gain_full_kohm = $&gain_full"
 echo "hold_gain_tenth_kohm = $&gain_tenth"
+echo "hold_rl_kohm = $&rl_kohm"
+echo "hold_current_gain = $&current_gain"
 echo "hold_capture_error_pct = $&capture"
+echo "hold_capture_error_5deg_pct = $&capture_early"
+echo "hold_capture_error_35deg_pct = $&capture_late"
+echo "hold_ab_difference_pct = $&ab"
 echo "hold_x_max_v = $&xmax"
 echo "hold_x_min_v = $&xmin"
 echo "hold_x_headroom_v = $&headroom"

@@ -54,7 +54,15 @@ repeat 2
     else
       let phcross = 0
       meas ac phcross find phase at=$&fcross
-      let pm[n] = 180 + phcross
+      * cph can start on another branch, so the margin is brought into -180 to 180
+      let margin = 180 + phcross
+      while margin > 180
+        let margin = margin - 360
+      end
+      while margin <= -180
+        let margin = margin + 360
+      end
+      let pm[n] = margin
       let fc[n] = fcross
     end
     let n = n + 1

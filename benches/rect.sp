@@ -21,7 +21,9 @@ Bsp srcp 0 V = 0.9 + 0.5*v(vid)
 Bsn srcn 0 V = 0.9 - 0.5*v(vid)
 Rsp srcp inp 1k
 Rsn srcn inn 1k
-Xota inp inn ip in pd nbias ncas pbias pcas vdd_ota 0 eripa_ota
+Xota inp inn ipo ino pd nbias ncas pbias pcas vdd_ota 0 eripa_ota
+Vmip ipo ip 0
+Vmin ino in 0
 Xrect ip in irect pol pd nbias ncas pbias pcas vdd_rect 0 eripa_rect
 Vload irect 0 pwl(0 1.1 1.4u 1.1 1.41u 0.9 1.85u 0.9 1.86u {vdd-0.35})
 Cload irect 0 0.1p
@@ -40,7 +42,7 @@ Cpol30 pol30 0 10f
 
 .control
 set num_threads=1
-save v(vid) v(ip) v(in) v(ip30) v(in30) v(pol) v(pol30) v(bias_ok) i(Vrect) i(Vload) i(Vload30)
+save i(Vmip) i(Vmin) v(vid) v(ip) v(in) v(ip30) v(in30) v(pol) v(pol30) v(bias_ok) i(Vrect) i(Vload) i(Vload30)
 tran 0.2n 2.7u
 
 * WINDOWS, PERIODS 4 AND 5 AT 1.1 V, 7 AND 8 AT 0.9 V, 10 AND 11 AT VDD - 0.35 V
@@ -112,6 +114,15 @@ let tmaxpos30 = lim
 let tmaxneg30 = lim
 meas tran tmaxpos30 max_at i(Vload30) from=$&tpos to=$&tposend
 meas tran tmaxneg30 max_at i(Vload30) from=$&tposend to=$&tnegend
+
+* OTA OUTPUT AT THE VID PEAKS, HALF THE DIFFERENCE OF ITS TWO OUTPUT CURRENTS
+* Taken at the vid peak rather than as a maximum, because the commutator's switching
+* edges put short spikes on both currents at each zero crossing.
+let sdiff = (i(Vmip) - i(Vmin))/2
+let spos = lim
+let sneg = lim
+meas tran spos find sdiff at=$&tpkpos
+meas tran sneg find sdiff at=$&tpkneg
 
 * COMPLIANCE
 let pklo = lim
@@ -215,11 +226,18 @@ if tmaxpos30 < tpos + 1n | tmaxpos30 > tposend - 1n | tmaxneg30 < tposend + 1n |
   let bad = 1
 end
 
+if spos > 1e-4 | spos < 1e-8 | sneg < -1e-4 | sneg > -1e-8
+  echo "rect_error: OTA output peaks not measured"
+  let bad = 1
+end
+
 if pklo > 1e-4 | pkhi > 1e-4 | pklo < 1e-8 | pkhi < 1e-8
   echo "rect_error: compliance peaks not measured"
   let bad = 1
 end
 let compliance = 100*abs(pklo - pkhi)/pklo
+let halves = 200*abs(pkpos - pkneg)/(pkpos + pkneg)
+let gain = (pkpos + pkneg)/(spos - sneg)
 
 * pol edges, and no second edge within three quarters of a period
 let d1 = tr1 - tcrossup
@@ -286,6 +304,8 @@ let lagmax = max(max(lagpos, lagneg), max(lagpos30, lagneg30))
 echo "rect_lag_max_deg = $&lagmax"
 echo "rect_pol_delay_ns = $&poldelay_ns"
 echo "rect_compliance_pct = $&compliance"
+echo "rect_halves_pct = $&halves"
+echo "rect_gain = $&gain"
 echo "rect_i_ua = $&i_ua"
 echo "rect_ipd_ua = $&ipd_ua"
 .endc

@@ -165,3 +165,179 @@ by the shortest run that shows it.
        margin between the track switch opening and irect's peak is measured with the
        rectifier, control paths and hold block together.
      - timing bench, own row hold_timing_margin
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a whole and run at the three corners. Every corner failure
+traced to a current or a delay that followed absolute device parameters instead of a
+ratio of like parts. The table keeps each case, what we changed, and where it stands in
+the run of ``signoff run signoff/eripa.toml`` of 2026-12-25 on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R1
+     - Transfer gain 0.794 / 1.018 / 1.210 at ss / tt / ff. The OTA's degeneration was
+       77 to 86 % effective and followed gm; the hold gain and the offsets followed
+       absolute currents.
+     - serious
+     - The OTA's tails come from a constant-gm core of the pair's own device, the pair's
+       body is tied to its source, and B = 1 with 2/(gm·Rdeg) about 0.10. Its sinks copy
+       the tail line, so the output offset is a ratio of like groups.
+     - own row ota_gain (0.891 / 0.906 / 0.904, met); accuracy (2.2 / 16.4 / 14.5 %,
+       open at ss and ff); own row hold_current_gain (open)
+   * - R2
+     - The hold instant moved with the corner and came after the next zero crossing at
+       ss, through self-biased inverters on vdd and a fixed delay of four L 3 inverters.
+     - serious
+     - Control stages at the unit current Iu from one pbias load, so their gm follows
+       1/R; the delay chain is gone.
+     - control_lateness rows (met at every corner except the typical bound, 33.2
+       degrees at tt); hold_timing_margin and own row hold_timing_margin_max (open)
+   * - R3
+     - X within 0.15 V of vdd at ss.
+     - serious
+     - M1a, the holder copies and M3 are W 16.
+     - hold_headroom (0.431 V at ss, met)
+   * - R4
+     - The rect bench stopped at ss and ff; halves 13 % apart at ff; lag 48 degrees at
+       30 mV.
+     - serious
+     - A commutated rectifier: one input stage and one output mirror serve both
+       half-waves.
+     - own row rect_halves (0.22 / 0.04 % at ss / tt); rect rows open at ff, where the
+       output mirror's cascode is in triode
+   * - R5
+     - Hold-loop phase margin 15 to 43 degrees.
+     - serious
+     - A series RC from X to ground and IL_low four units; checked against Tian's probe.
+     - hold_stability (58 / 60 / 58 degrees, met)
+   * - R6
+     - ripple_mismatch 3.45 %.
+     - serious
+     - Degenerated OTA unit groups; one rectifier path for both half-waves; holder copies
+       W 16 L 2.
+     - ripple_mismatch (1.51 % worst of ten, met); make mismatch, recorded
+   * - R7
+     - Supply disturbance 6.77 / 2.37 / 1.49 %.
+     - serious
+     - The hold instant now lands near the peak at every corner; the supply path itself
+       is not yet worked on.
+     - supply_disturbance (3.80 / 2.08 / 2.96 %, open)
+   * - R8
+     - Power-down current 3.89 uA at ff.
+     - serious
+     - No pfet headers in the control paths, L 0.25 and L 0.5 devices where they are off
+       in power-down.
+     - pd_current (0.855 uA, met)
+   * - R9
+     - lost 1.15 / 1.81 / 0.63 us after the last peak.
+     - minor
+     - The second stage's bias loop is gone; the timers discharge from nbias.
+     - ctrl bench (0.41 / 0.33 / 0.27 us); carrier_loss (met)
+   * - R10
+     - A tenth of full scale held +15.2 / −3.1 / +38.9 % off on a clean current.
+     - serious
+     - The loop fix (R5) and a longer output mirror.
+     - own row hold_capture (+3.3 / +4.7 / +8.9 %, open)
+   * - R11
+     - Operating current 230 uA at tt, little margin for additions.
+     - minor
+     - Sized within 300 uA at tt.
+     - op_current (245.8 uA, met)
+
+Review of the corner changes
+----------------------------
+
+The planned changes to the OTA, rectifier, control paths and hold block were reviewed
+before they were simulated, by a reviewer who saw only the specification and the changed
+part of the design. Its findings, and what we did with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The OTA's pair current and its output sinks came from unlike references, which
+       must track within 0.1 to 0.4 % at ff hot for 0.1 uA of offset.
+     - serious
+     - The sinks copy the tail line.
+     - ota bench (offset −0.007 / −0.007 / +0.173 uA)
+   * - V2
+     - A rectifier summing the class-AB paths with a replica subtraction is low by up
+       to 2·Iq at the peaks, 37 % at 30 mV with Iq = 0.2 uA.
+     - serious
+     - Not built; the rectifier is commutated by pol instead.
+     - own rows rect_halves and rect_lag
+   * - V3
+     - A self-biased inverter starved on both sides has no defined rest point and
+       little gain.
+     - serious
+     - Confirmed in a scratch run (gain below one). Each stage is starved on one side
+       only.
+     - ctrl bench, control_lateness rows
+   * - V4
+     - A hold after the peak while M3 conducts holds Ipeak·cos(dθ).
+     - minor
+     - Checked: at full scale the held value moves ±1.3 % between 5 and 35 degrees,
+       because IL_low drains T slowly.
+     - hold bench capture at 5, 15 and 35 degrees
+
+Review of the rework as built
+-----------------------------
+
+The blocks then went beyond the reviewed plan (the OTA at B = 1 with degenerated unit
+groups, the commutated rectifier, DC-coupled control stages, the RC at X and a larger
+IL_low). That design was reviewed after it was simulated, by a reviewer who saw only the
+specification and a description of the blocks as built. Its findings are open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Covered by
+   * - W1
+     - At ff the rectifier's rest current (0.90 uA) exceeds the 30 mV signal (0.80 uA).
+     - serious
+     - A cascode line from a replica of the output mirror device.
+     - rect rows at ff (open)
+   * - W2
+     - OTA output offsets of 0.23 and 0.15 uA one sigma differ by about 3.6 % of full
+       scale between the half-waves.
+     - serious
+     - More degeneration and area in the load and sink units, or irect from the
+       difference of the two outputs.
+     - ripple_mismatch (1.51 % worst of ten, met); make mismatch; pending rect_mismatch
+   * - W3
+     - The rectifier's rest current mismatch (−0.74 to +0.69 uA) covers the 30 mV
+       signal in some samples.
+     - serious
+     - A positive rest current of about 4 sigma, removed after the hold by a replica.
+     - pending rect_mismatch
+   * - W4
+     - Supply edges couple through the input pairs' deep n-well and drain capacitance
+       into both OTA outputs, which the commutated rectifier does not reject.
+     - serious
+     - A filtered bias for the deep n-well, or irect from the difference of the outputs.
+     - supply_disturbance (open)
+   * - W5
+     - The OTA's offset at ff (+0.173 uA) does not track the other corners.
+     - minor
+     - A shared cascode line for the sink copies and the tails.
+     - ota bench; accuracy at ff

@@ -15,7 +15,8 @@ C {iopin.sym} -600 -340 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -600 -320 0 0 {name=p8 lab=vss}
 
 T {PD BUFFER} -600 -240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -560 -160 0 0 {name=MPB1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -560 -160 0 0 {name=MPB1 L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {off in pd, L 0.5 for its leakage at 125 C} -520 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} -540 -190 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -580 -160 0 0 {name=l2 lab=pd}
 C {lab_pin.sym} -540 -130 0 1 {name=l3 lab=pdb}
@@ -207,9 +208,21 @@ T {Iu copy} 840 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNOK L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 220 0 1 {name=l134 lab=ok1}
 C {lab_pin.sym} 780 250 0 0 {name=l135 lab=pdb}
-C {lab_pin.sym} 820 280 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 820 280 0 1 {name=l136 lab=okn1}
 C {lab_pin.sym} 820 250 0 1 {name=l137 lab=vss}
-T {fixed sink near Iu/2, independent of the core} 840 260 0 0 0.2 0.2 {}
+T {fixed sink, three L 16 in series, under half of Iu at every corner} 840 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MNOKS2 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l901 lab=okn1}
+C {lab_pin.sym} 780 400 0 0 {name=l902 lab=pdb}
+C {lab_pin.sym} 820 430 0 1 {name=l903 lab=okn2}
+C {lab_pin.sym} 820 400 0 1 {name=l904 lab=vss}
+T {one L 16 alone sank more than Iu at ff and -40 C, and bias_ok stayed at 0.94 V} 840 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 550 0 0 {name=MNOKS3 L=16 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 520 0 1 {name=l905 lab=okn2}
+C {lab_pin.sym} 780 550 0 0 {name=l906 lab=pdb}
+C {lab_pin.sym} 820 580 0 1 {name=l907 lab=vss}
+C {lab_pin.sym} 820 550 0 1 {name=l908 lab=vss}
+T {third of the series sink} 840 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 120 0 0 {name=MPOK1 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 90 0 1 {name=l138 lab=vdd}
 C {lab_pin.sym} 980 120 0 0 {name=l139 lab=ok1}

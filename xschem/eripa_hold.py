@@ -4,68 +4,30 @@
 import sys
 from pathlib import Path
 
-PDK = "sky130_fd_pr/"
-PORTS = ["irect", "pol", "vc1", "vc2", "lost", "out", "pd", "bias_ok",
-         "nbias", "ncas", "pbias", "pcas", "vdd", "vss"]
+sys.path.insert(0, str(Path(__file__).parent))
+from typeout import Schematic  # noqa: E402
 
-# pin offsets of the kit symbols, rotation 0
-PINS = {
-    "nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    "pfet": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
-    "res": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
-    "cap": {"c0": (0, -30), "c1": (0, 30)},
-}
+sch = Schematic(["irect", "pol", "vc1", "vc2", "lost", "out", "pd", "bias_ok",
+                 "nbias", "ncas", "pbias", "pcas", "vdd", "vss"])
+nmos, pmos, resistor, mim, wire_load = sch.nmos, sch.pmos, sch.resistor, sch.mim, sch.wire_load
 
-devices = []
-
-
-def nmos(name, d, g, s, w, l, why, lvt=False, nf=1, b="vss"):
-    model = "nfet_01v8_lvt" if lvt else "nfet_01v8"
-    devices.append(("nfet", name, model, {"D": d, "G": g, "S": s, "B": b},
-                    f"L={l} W={w} nf={nf} mult=1 model={model} spiceprefix=X", why))
+# LOGIC GATES
+# L 0.25 instead of the minimum, because minimum-length gates leak about 0.15 uA each at
+# ff hot and the block drew 1.2 uA in power-down. The track switch still opens within
+# 1.4 ns of the control edge at ss.
+LOGIC_L = 0.25
 
 
-def pmos(name, d, g, s, w, l, why, lvt=False, nf=1, b="vdd"):
-    model = "pfet_01v8_lvt" if lvt else "pfet_01v8"
-    devices.append(("pfet", name, model, {"D": d, "G": g, "S": s, "B": b},
-                    f"L={l} W={w} nf={nf} mult=1 model={model} spiceprefix=X", why))
-
-
-def resistor(name, p, m, w, l, why):
-    devices.append(("res", name, "res_high_po", {"P": p, "M": m, "B": "vss"},
-                    f"W={w} L={l} model=res_high_po spiceprefix=X mult=1", why))
-
-
-def mim(name, top, bottom, w, l, why):
-    devices.append(("cap", name, "cap_mim_m3_1", {"c0": top, "c1": bottom},
-                    f"model=cap_mim_m3_1 W={w} L={l} MF=1 spiceprefix=X", why))
-
-
-def wire_load(name, node, value):
-    devices.append(("capa", name, None, {"p": node, "m": "vss"}, f"value={value}",
-                    "wire load, estimate"))
-
-
-# LOGIC GATES, MINIMUM SIZE
-def inverter(name, a, y, why, long=False, l=None):
-    if l is None:
-        l = 0.5 if long else 0.15
-    nmos(f"MN_{name}", y, a, "vss", 0.42, l, why)
-    pmos(f"MP_{name}", y, a, "vdd", 0.84, l, why)
+def inverter(name, a, y, why, long=False):
+    sch.inverter(name, a, y, why, l=0.5 if long else LOGIC_L)
 
 
 def nand2(name, a, b, y, why):
-    nmos(f"MNA_{name}", y, a, f"{name}_n", 0.84, 0.15, why)
-    nmos(f"MNB_{name}", f"{name}_n", b, "vss", 0.84, 0.15, why)
-    pmos(f"MPA_{name}", y, a, "vdd", 0.84, 0.15, why)
-    pmos(f"MPB_{name}", y, b, "vdd", 0.84, 0.15, why)
+    sch.nand2(name, a, b, y, why, l=LOGIC_L)
 
 
 def nor2(name, a, b, y, why):
-    nmos(f"MNA_{name}", y, a, "vss", 0.42, 0.15, why)
-    nmos(f"MNB_{name}", y, b, "vss", 0.42, 0.15, why)
-    pmos(f"MPA_{name}", f"{name}_p", a, "vdd", 1.68, 0.15, why)
-    pmos(f"MPB_{name}", y, b, f"{name}_p", 1.68, 0.15, why)
+    sch.nor2(name, a, b, y, why, l=LOGIC_L)
 
 
 # RELEASE AFTER BIAS_OK
@@ -73,23 +35,13 @@ inverter("pdb", "pd", "pdb", "local pd buffer")
 nand2("relb", "bias_ok", "pdb", "relb", "reset until bias runs")
 inverter("rel", "relb", "rel", "release")
 
-# CAPTURE DELAY
-# Four inverters of L 3 delay vc1 and vc2 by about 13 to 16 ns at typical. The rectified
-# current peaks 10 to 50 degrees after vid (300 to 30 mV), and the tracking loop needs
-# about 10 ns more to reach it. Without the delay the output was 14 % low at 300 mV and
-# 33 % low at 84 mV in the detector at tt.
-for path in ("vc1", "vc2"):
-    nodes = [path, f"{path}_d1", f"{path}_d2", f"{path}_d3", f"{path}d"]
-    for k in range(4):
-        inverter(f"{path}dl{k}", nodes[k], nodes[k + 1], "capture delay, L 3", l=3)
-
 # HOLDER LATCH
 # The latch changes state only when vc1 and vc2 have both moved, so a supply
 # edge that flips one control path alone leaves the holders where they are.
-inverter("vc1b", "vc1d", "vc1b", "control input")
-inverter("vc2b", "vc2d", "vc2b", "control input")
-nand2("set", "vc1d", "vc2b", "setb", "set: vc1 high, vc2 low")
-nand2("rst", "vc1b", "vc2d", "rstb", "reset: vc1 low, vc2 high")
+inverter("vc1b", "vc1", "vc1b", "control input")
+inverter("vc2b", "vc2", "vc2b", "control input")
+nand2("set", "vc1", "vc2b", "setb", "set: vc1 high, vc2 low")
+nand2("rst", "vc1b", "vc2", "rstb", "reset: vc1 low, vc2 high")
 nand2("q", "setb", "qb", "q", "latch")
 nand2("qb", "rstb", "q", "qb", "latch")
 
@@ -117,32 +69,48 @@ nor2("wl", "win", "lost", "wlb", "window or lost")
 nor2("ilh", "wlb", "relb", "ilh", "IL_high enable")
 
 # TRACKING LOOP
-# M3 and the M1a family are lvt so that X stays below vdd - 0.35 V at the slow cold corner.
-nmos("M1A", "xc", "t", "vss", 2, 2, "M1a, held current, lvt, L 2 for matching to the copies", lvt=True)
+# M3 and the M1a family are lvt and wide so that X stays below vdd - 0.35 V at the slow cold
+# corner. W2 devices put X at 1.47 V at ss (hold bench); W16 puts T at 0.58 V at full scale and X
+# at 1.22 V.
+nmos("M1A", "xc", "t", "vss", 16, 2, "M1a, held current, W 16 for headroom at ss", lvt=True)
 nmos("M1AC", "irect", "ncas", "xc", 2, 0.5, "M1a cascode, keeps its Vds equal to the copies'", lvt=True)
-nmos("M3", "d3n", "irect", "t", 2, 0.5, "follower, charges T", lvt=True)
+nmos("M3", "d3n", "irect", "t", 16, 0.5, "follower, charges T, W 16 for headroom at ss", lvt=True)
 pmos("MLIM1", "d3n", "pbias", "vdd", 4, 1, "M3 current limit, two units", lvt=True)
 pmos("MLIM2", "d3n", "pbias", "vdd", 4, 1, "M3 current limit, two units", lvt=True)
 
+# X COMPENSATION
+# RZ and CZ make X resistive above about 5 MHz, so the loop crosses as one integrator at a tenth of
+# full scale, where M3 runs at IL_low. Without them the loop is two integrators there and rings, and
+# the held value moved by 70 % between 5 and 35 degrees of lateness.
+resistor("RZ", "irect", "xz", 1, 304, "loop zero at X, about 100 kOhm")
+mim("CZ", "xz", "vss", 13.4, 13.4, "loop zero at X, about 0.35 pF, seven times the X node")
+
 # X CLAMP
-# While M3 is off, X is held a little below its engaged level so the loop re-engages within a few ns.
-# The standard-Vt level shift puts the clamp about 0.4 V above T, just under M3's turn-on at a
-# tenth of full scale. An lvt shift left X 0.35 V short of it, and a small signal could not slew
-# X back up before the hold instant.
-pmos("MCLS", "g", "pbias", "vdd", 1, 4, "clamp bias, a fraction of Iu", lvt=True)
-pmos("MCLF", "vss", "t", "g", 1, 2, "level shift from T, standard Vt, W sets the clamp level", b="g")
+# While M3 is off, X is held below its engaged level so the loop can re-engage. The level shift
+# is lvt, because a standard-Vt shift sits above M3's turn-on at ff hot (0.54 uA into X at a tenth
+# of full scale) and is pinned at vdd at ss. The lvt clamp leaks about 30 nA at ff hot and 0.3 nA
+# at tt, and it holds X 0.15 to 0.25 V below its engaged level.
+pmos("MCLS", "g", "pbias", "vdd", 1, 1.5, "clamp bias, a sixth of Iu, sets the level with MCLF", lvt=True)
+pmos("MCLF", "vss", "t", "g", 1, 2, "level shift from T, W sets the clamp level", lvt=True, b="g")
 nmos("MCLX", "vdd", "g", "irect", 0.42, 1, "clamp device, off while M3 conducts", lvt=True)
 
 # DISCHARGE PATH
 nmos("MILH", "ilh_s", "ilh", "t", 0.42, 0.15, "IL_high switch")
-nmos("MIH1", "ilh_s", "nbias", "vss", 1, 4, "IL_high, two long units", )
-nmos("MIH2", "ilh_s", "nbias", "vss", 1, 4, "IL_high, two long units")
+nmos("MIH1", "ilh_s", "nbias", "vss", 1, 4, "IL_high, four long units, sized at ss for release")
+nmos("MIH2", "ilh_s", "nbias", "vss", 1, 4, "IL_high, four long units, sized at ss for release")
+nmos("MIH3", "ilh_s", "nbias", "vss", 1, 4, "IL_high, four long units, sized at ss for release")
+nmos("MIH4", "ilh_s", "nbias", "vss", 1, 4, "IL_high, four long units, sized at ss for release")
 nmos("MILL", "ill_s", "rel", "t", 0.42, 0.15, "IL_low switch, on after release")
-nmos("MIL", "ill_s", "nbias", "vss", 0.5, 16, "IL_low, keep-alive for M3")
+nmos("MIL1", "ill_s", "nbias", "vss", 0.5, 16, "IL_low, four units, sets gm3 at the peak")
+nmos("MIL2", "ill_s", "nbias", "vss", 0.5, 16, "IL_low, four units, sets gm3 at the peak")
+nmos("MIL3", "ill_s", "nbias", "vss", 0.5, 16, "IL_low, four units, sets gm3 at the peak")
+nmos("MIL4", "ill_s", "nbias", "vss", 0.5, 16, "IL_low, four units, sets gm3 at the peak")
 
 # HOLD CAPACITORS AND SWITCHES
 # A series resistor puts a zero at about 60 MHz in the follower's load, so M1A sees T
 # before the hold capacitor does. Without it the loop rings and holds 10 % high at full scale.
+# Keep R times CL near 2.5 ns. A 50 kOhm resistor with 1 pF gave more phase margin, but the
+# capacitor then lagged T at the peak and the output came out 35 % low.
 mim("CLA", "ca", "vss", 16, 16, "CLA, 0.5 pF")
 mim("CLB", "cb", "vss", 16, 16, "CLB, 0.5 pF")
 resistor("RSA", "t", "sa", 1, 15, "loop zero, about 5 kOhm, 2.5 ns with CLA")
@@ -153,9 +121,9 @@ nmos("MSB", "sb", "tb", "cb", 0.84, 0.15, "SB, lvt for on-resistance at 0.7 V", 
 nmos("MSBD", "cb", "tbb", "cb", 0.42, 0.15, "SB dummy, half size, cancels injection", lvt=True)
 
 # HOLDER COPIES AND STEERING
-nmos("M1BA", "ca_c", "ca", "vss", 2, 2, "copy of M1a for holder A", lvt=True)
+nmos("M1BA", "ca_c", "ca", "vss", 16, 2, "copy of M1a for holder A, same W and L", lvt=True)
 nmos("M1BAC", "da", "ncas", "ca_c", 2, 0.5, "copy cascode", lvt=True)
-nmos("M1BB", "cb_c", "cb", "vss", 2, 2, "copy of M1a for holder B", lvt=True)
+nmos("M1BB", "cb_c", "cb", "vss", 16, 2, "copy of M1a for holder B, same W and L", lvt=True)
 nmos("M1BBC", "db", "ncas", "cb_c", 2, 0.5, "copy cascode", lvt=True)
 nmos("MOA", "od", "qdb", "da", 1, 0.15, "OA, A drives out while it holds", lvt=True)
 nmos("MDA", "dump", "qd", "da", 1, 0.15, "A to replica while it tracks", lvt=True)
@@ -164,13 +132,15 @@ nmos("MDB", "dump", "qdb", "db", 1, 0.15, "B to replica while it tracks", lvt=Tr
 pmos("MDUMP", "dump", "dump", "vdd", 8, 1, "replica of the output diode", lvt=True)
 
 # OUTPUT MIRROR
-pmos("MOD", "odm", "od", "vdd", 8, 1, "output mirror input, wide for subthreshold matching", lvt=True)
+# L 3 for the ff hot corner. At L 1 MOO gave 5 % more than MOD at full scale and 13 % more at a
+# tenth there, which put +16 % on the capture at a tenth. L 3 raises Vsg and brings that to +9 %.
+pmos("MOD", "odm", "od", "vdd", 8, 3, "output mirror input, wide for subthreshold matching, L 3", lvt=True)
 pmos("MODC", "od", "pcas", "odm", 4, 1, "input cascode, low-voltage", lvt=True)
-pmos("MOO", "o1m", "od", "vdd", 8, 1, "output mirror, 1:1", lvt=True)
+pmos("MOO", "o1m", "od", "vdd", 8, 3, "output mirror, 1:1", lvt=True)
 pmos("MOOC", "o1", "pcas", "o1m", 4, 1, "output cascode", lvt=True)
 
 # OUTPUT FILTER
-RL_LENGTH = 112.5  # um, sets out = A at typical (3 % below the hold bench value, for the rectifier gain)
+RL_LENGTH = 119.5  # um, sets out = A at typical with the OTA, rectifier and control paths of the corner rework
 resistor("RL", "o1", "vss", 1, RL_LENGTH, "RL, sets the gain, about 38 kOhm")
 mim("CO1", "o1", "vss", 30, 30, "first section, about 70 ns with RL")
 resistor("R2", "o1", "out", 1, RL_LENGTH, "second section, equal to RL")
@@ -188,31 +158,5 @@ for node, value in [("irect", "20f"), ("t", "15f"), ("ca", "10f"), ("cb", "10f")
     wire_load(f"CW_{node}", node, value)
 
 
-def emit(path):
-    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             "T {Typed out by eripa_hold.py. Edit the script, not this file.} -600 -800 0 0 0.3 0.3 {}",
-             ]
-    for i, port in enumerate(PORTS):
-        lines.append(f"C {{iopin.sym}} -600 {-600 + 20 * i} 0 0 {{name=p{i + 1} lab={port}}}")
-    label = 0
-    for k, (kind, name, model, pins, params, why) in enumerate(devices):
-        x = 400 * (k % 12)
-        y = 300 * (k // 12)
-        if kind == "capa":
-            lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} {params} m=1}}")
-            offsets = {"p": (0, -30), "m": (0, 30)}
-        else:
-            sym = model if kind in ("nfet", "pfet") else model
-            lines.append(f"C {{{PDK}{sym}.sym}} {x} {y} 0 0 {{name={name} {params}}}")
-            offsets = PINS[kind]
-        for pin, net in pins.items():
-            dx, dy = offsets[pin]
-            label += 1
-            flip = 0 if dx < 0 else 1
-            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label} lab={net}}}")
-        lines.append(f"T {{{why}}} {x + 40} {y - 20} 0 0 0.15 0.15 {{}}")
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 if __name__ == "__main__":
-    emit(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_suffix(".sch"))
+    sch.write(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_suffix(".sch"), "eripa_hold.py")
