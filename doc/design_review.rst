@@ -172,7 +172,7 @@ Review of the first cut
 The first cut was read as a whole and run at the three corners. Every corner failure
 traced to a current or a delay that followed absolute device parameters instead of a
 ratio of like parts. The table keeps each case, what we changed, and where it stands in
-the run of ``signoff run signoff/eripa.toml`` of 2026-12-25 on the schematic.
+the run of ``.ci/run`` on a clean clone of main of 2026-12-25, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,7 @@ the run of ``signoff run signoff/eripa.toml`` of 2026-12-25 on the schematic.
      - The OTA's tails come from a constant-gm core of the pair's own device, the pair's
        body is tied to its source, and B = 1 with 2/(gm·Rdeg) about 0.10. Its sinks copy
        the tail line, so the output offset is a ratio of like groups.
-     - own row ota_gain (0.891 / 0.906 / 0.904, met); accuracy (2.2 / 16.4 / 14.5 %,
+     - own row ota_gain (0.891 / 0.906 / 0.904, met); accuracy (16.4 / 2.2 / 14.5 % at ss / tt / ff,
        open at ss and ff); own row hold_current_gain (open)
    * - R2
      - The hold instant moved with the corner and came after the next zero crossing at
@@ -224,13 +224,14 @@ the run of ``signoff run signoff/eripa.toml`` of 2026-12-25 on the schematic.
      - serious
      - Degenerated OTA unit groups; one rectifier path for both half-waves; holder copies
        W 16 L 2.
-     - ripple_mismatch (1.51 % worst of ten, met); make mismatch, recorded
+     - ripple_mismatch (1.65 % worst of ten, met); make mismatch (1.51 % worst of 50),
+       recorded
    * - R7
      - Supply disturbance 6.77 / 2.37 / 1.49 %.
      - serious
      - The hold instant now lands near the peak at every corner; the supply path itself
        is not yet worked on.
-     - supply_disturbance (3.80 / 2.08 / 2.96 %, open)
+     - supply_disturbance (3.58 / 2.00 / 3.30 %, open)
    * - R8
      - Power-down current 3.89 uA at ff.
      - serious
@@ -251,7 +252,7 @@ the run of ``signoff run signoff/eripa.toml`` of 2026-12-25 on the schematic.
      - Operating current 230 uA at tt, little margin for additions.
      - minor
      - Sized within 300 uA at tt.
-     - op_current (245.8 uA, met)
+     - op_current (243.4 uA, met)
 
 Review of the corner changes
 ----------------------------
@@ -323,7 +324,7 @@ specification and a description of the blocks as built. Its findings are open it
      - serious
      - More degeneration and area in the load and sink units, or irect from the
        difference of the two outputs.
-     - ripple_mismatch (1.51 % worst of ten, met); make mismatch; pending rect_mismatch
+     - ripple_mismatch (1.65 % worst of ten, met); make mismatch; pending rect_mismatch
    * - W3
      - The rectifier's rest current mismatch (−0.74 to +0.69 uA) covers the 30 mV
        signal in some samples.

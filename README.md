@@ -17,35 +17,35 @@ so the output releases within 2 us after a 20 dB drop.
 
 ## Results
 
-The figures below come from the run of `signoff run signoff/eripa.toml` of 2026-12-25
-(the sign-off run that CI repeats), on the schematic netlists (xschem, junction areas
+The figures below come from the run of `.ci/run` (which runs `signoff run
+signoff/eripa.toml`) on a clean clone of main on 2026-12-25, on the schematic netlists (xschem, junction areas
 set, estimated wire loads). None is from an extracted layout or from the model, neither
 of which exists yet. "Own" rows are the project's, taken from the architecture and its
 design reviews.
 
 | Row | Limit | ss_1v62_m40C | tt_1v80_27C | ff_1v98_125C | Bench | Status |
 |---|---|---|---|---|---|---|
-| accuracy_typical | at most 5 % | | 2.24 % | | transfer | met |
-| accuracy | at most 10 % | 16.4 % | 2.24 % | 14.5 % | transfer | missed at ss and ff |
-| transfer_error | at most 4 % | 1.53 % | 1.61 % | 2.50 % | transfer | met |
-| ripple | at most 2 % | 0.14 % | 0.29 % | 0.33 % | ripple | met |
-| ripple_mismatch (10 seeds at tt) | at most 2 % | | 1.51 % worst | | ripple | met |
-| release | at most 2 us | 0.93 us | 0.84 us | 0.72 us | release | met |
-| supply_disturbance | at most 2 % | 3.80 % | 2.08 % | 2.96 % | supply | missed |
-| wakeup | at most 5 us | 1.38 us | 1.06 us | 0.64 us | wakeup | met |
+| accuracy_typical | at most 5 % | | 2.16 % | | transfer | met |
+| accuracy | at most 10 % | 16.4 % | 2.16 % | 14.5 % | transfer | missed at ss and ff |
+| transfer_error | at most 4 % | 1.52 % | 1.59 % | 2.53 % | transfer | met |
+| ripple | at most 2 % | 0.16 % | 0.08 % | 0.66 % | ripple | met |
+| ripple_mismatch (10 seeds at tt) | at most 2 % | | 1.65 % worst | | ripple | met |
+| release | at most 2 us | 0.92 us | 0.84 us | 0.73 us | release | met |
+| supply_disturbance | at most 2 % | 3.58 % | 2.00 % | 3.30 % | supply | missed |
+| wakeup | at most 5 us | 1.36 us | 1.06 us | 0.67 us | wakeup | met |
 | pd_current | at most 3 uA | | | 0.855 uA | wakeup | met |
-| op_current | at most 400 uA | | 245.8 uA | | ripple | met |
+| op_current | at most 400 uA | | 243.4 uA | | ripple | met |
 | hold_stability | at least 45 deg | 60.4 deg | 58.1 deg | 57.6 deg | holdloop | met |
-| reference_startup | at most 2 us | 0.12 us | 0.12 us | 0.11 us | startup | met |
+| reference_startup | at most 2 us | 0.13 us | 0.12 us | 0.11 us | startup | met |
 | model_agreement | at most 5 % | | | | | not built |
-| release_stretch (stretch) | at most 1 us | 0.93 us | 0.84 us | 0.72 us | release | met |
-| ripple_stretch (stretch) | at most 0.7 % | 0.14 % | 0.29 % | 0.33 % | ripple | met |
+| release_stretch (stretch) | at most 1 us | 0.92 us | 0.84 us | 0.73 us | release | met |
+| ripple_stretch (stretch) | at most 0.7 % | 0.16 % | 0.08 % | 0.66 % | ripple | met |
 | carrier_loss (own) | at most 2 us | 1.24 us | 1.44 us | 0.65 us | carrier_loss | met |
 | control_lateness_min (own) | at least 0 deg | 28.4 deg | 21.4 deg | 19.6 deg | ctrl | met |
 | control_lateness_typical (own) | at most 30 deg | | 33.2 deg | | ctrl | missed |
 | control_lateness_max (own) | at most 45 deg | 37.9 deg | 33.2 deg | 30.4 deg | ctrl | met |
-| control_lateness_mismatch (own, 10 seeds) | at least 0 deg | | 15.6 deg worst | | ctrl | met |
-| hold_timing_margin (own) | at least 0 deg | −1.2 deg | −0.6 deg | 9.2 deg | timing | missed at ss and tt |
+| control_lateness_mismatch (own, 10 seeds) | at least 0 deg | | 20.5 deg worst | | ctrl | met |
+| hold_timing_margin (own) | at least 0 deg | −1.2 deg | 7.8 deg | −0.6 deg | timing | missed at ss and ff |
 | hold_timing_margin_max (own) | at most 90 deg | 23.2 deg | 16.5 deg | 103.0 deg | timing | missed at ff |
 | ota_gain (own) | 0.8786 to 0.9330 | 0.891 | 0.906 | 0.904 | ota | met |
 | hold_current_gain (own) | 0.97 to 1.03 | 0.917 | 0.983 | 1.030 | hold | missed at ss and ff |
@@ -62,9 +62,9 @@ amplitude (transfer bench, same run):
 
 | A (mV) | 30 | 84 | 138 | 192 | 246 | 300 |
 |---|---|---|---|---|---|---|
-| out at ss_1v62_m40C (mV) | 21.3 | 61.0 | 109.5 | 160.2 | 207.9 | 250.7 |
-| out at tt_1v80_27C (mV) | 31.9 | 78.1 | 131.3 | 187.6 | 244.0 | 298.4 |
-| out at ff_1v98_125C (mV) | 73.6 | 114.7 | 165.9 | 222.0 | 281.1 | 338.0 |
+| out at ss_1v62_m40C (mV) | 21.3 | 61.0 | 109.2 | 160.7 | 207.7 | 250.7 |
+| out at tt_1v80_27C (mV) | 31.9 | 78.1 | 131.5 | 187.4 | 243.9 | 298.4 |
+| out at ff_1v98_125C (mV) | 73.6 | 115.1 | 165.8 | 221.7 | 281.3 | 339.1 |
 
 Every row that is missed anywhere, and every part not built yet, is listed with its
 figure and reason in signoff/pending, which CI prints. The runs kept outside CI are
