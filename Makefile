@@ -51,7 +51,7 @@ mismatch: netlist
 	signoff sim $(CONFIG) ripple --corner tt_1v80_27C --samples $(MISMATCH_SEEDS) -j $(JOBS) \
 	  --out build/signoff/mismatch > build/signoff/mismatch.log 2>&1 || true
 	$(PYTHON) -m eripa.records mismatch build/signoff/mismatch/spec/values.csv ripple_mismatch \
-	  doc/mismatch.rst "make mismatch"
+	  $(MISMATCH_SEEDS) doc/mismatch.rst "make mismatch"
 
 # A bench that misses a row exits non-zero; the record keeps its table all the same.
 crossings: netlist

@@ -1,6 +1,6 @@
 """Records of the runs kept outside CI: the 50-seed ripple run and the crossings.
 
-    python3 -m eripa.records mismatch VALUES_CSV ROW OUT_RST COMMAND
+    python3 -m eripa.records mismatch VALUES_CSV ROW SAMPLES OUT_RST COMMAND
     python3 -m eripa.records crossings OUT_RST COMMAND RUN_FOLDER [RUN_FOLDER ...]
 
 Both read the files that ``signoff sim`` leaves in a run folder (spec/values.csv and
@@ -50,13 +50,18 @@ def read_values(path):
 
 
 # MISMATCH
-def sample_summary(rows, row, worst="max"):
-    """Count, worst sample, mean and standard deviation of one row's samples."""
+def sample_summary(rows, row, worst="max", expected=None):
+    """Count, worst sample, mean and standard deviation of one row's samples.
+
+    A sample whose run stopped leaves no value, so a count other than the expected one fails.
+    """
     if worst not in ("max", "min"):
         raise RecordError(f"worst must be max or min, not {worst}")
     samples = [entry for entry in rows if entry["row"] == row and "sample" in entry["where"]]
     if len(samples) < 2:
         raise RecordError(f"row {row} has {len(samples)} samples, at least 2 are needed")
+    if expected is not None and len(samples) != expected:
+        raise RecordError(f"row {row} has {len(samples)} samples, {expected} were run")
     values = [entry["value"] for entry in samples]
     pick = max if worst == "max" else min
     chosen = pick(samples, key=lambda entry: entry["value"])
@@ -139,9 +144,13 @@ def crossings_record(folders, command, date):
 
 def main(argv):
     date = datetime.date.today().isoformat()
-    if len(argv) == 5 and argv[0] == "mismatch":
-        values, row, out, command = argv[1:]
-        summary = sample_summary(read_values(values), row)
+    if len(argv) == 6 and argv[0] == "mismatch":
+        values, row, count, out, command = argv[1:]
+        try:
+            expected = int(count)
+        except ValueError:
+            raise RecordError(f"sample count {count!r} is not a whole number")
+        summary = sample_summary(read_values(values), row, expected=expected)
         Path(out).write_text(mismatch_record(summary, row, command, date))
         print(f"{row}: worst {summary['worst']:.3f} {summary['unit']}, mean {summary['mean']:.3f}, "
               f"sigma {summary['sigma']:.3f} over {summary['count']} samples")

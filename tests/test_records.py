@@ -26,6 +26,13 @@ def test_summary_worst_in_both_orders():
     assert records.sample_summary(list(reversed(rows)), "ripple_mismatch", worst="min")["worst"] == pytest.approx(1.0)
 
 
+def test_summary_fails_on_a_missing_sample():
+    rows = records.read_values(CASES / "values_samples.csv")
+    assert records.sample_summary(rows, "ripple_mismatch", expected=3)["count"] == 3
+    with pytest.raises(RecordError):
+        records.sample_summary(rows, "ripple_mismatch", expected=4)
+
+
 def test_summary_ignores_corner_rows():
     rows = records.read_values(CASES / "values_samples.csv")
     with pytest.raises(RecordError):
