@@ -300,6 +300,18 @@ a few degrees optimistic at the high-margin cases. It also once reported 375 deg
 for a loop whose phase started on another branch; the margin is now brought into
 −180 to +180 degrees before it is stored.
 
+**The hold instant sits on the peak at 30 mV (open).** Without the capture delay the
+track switch opens within 1.4 ns of the control edge, and at 30 mV the control edges
+come 21 to 33 degrees after the vid peak at tt and 28 to 38 at ss (ctrl bench), while the
+rectified current at 30 mV lags 12.7 degrees at tt and 24.9 at ss (rect bench). The
+timing bench gives −1.2 degrees at ss and −0.6 at ff (CI run), 7.8 at tt, and −0.6 at tt
+in a run before the bias_ok fix: the hold comes within about a degree of the current's
+peak. Cause: the rectifier's lag at 30 mV, which grows at ss, against control edges
+that the typical bound of 30 degrees keeps early. The hold block's capture moves by at
+most 2.4 % between 5 and 35 degrees, so the output error this leaves is small, but the
+row is missed. The fix belongs in the rectifier's speed at small currents, not in a
+delay.
+
 **The hold reads high at a tenth at ff (open).** After the loop fix a tenth of full
 scale was held +16.4 % high at ff, flat in lateness, so the cause was static. A DC
 hold at ff gave an output mirror ratio of 1.051 at 7.6 uA and 1.134 at 0.76 uA, while
