@@ -58,10 +58,10 @@ xab xab pol vc1ab vc2ab lost outab pd okab nbiasab ncasab pbiasab pcasab vdd 0 e
 cab outab 0 1p
 
 * RL REPLICA
-* Same res_high_po W and L as RL, biased near the full-scale output, so the gain can be
+* Same res_high_po_0p69 and L as RL, biased near the full-scale output, so the gain can be
 * divided by RL at this corner.
 vrl rlp 0 0.3
-xrl rlp 0 0 sky130_fd_pr__res_high_po W=1 L=119.5 mult=1 m=1
+xrl rlp 0 0 sky130_fd_pr__res_high_po_0p69 L=80.2 mult=1 m=1
 
 .control
 set num_threads=1
@@ -110,11 +110,13 @@ if xmax <= 0 | xmin <= 0 | tmax <= 0 | peak <= 0 | isup > 0 | irl >= 0 | vnom <=
 end
 
 * FIGURES
-let gain_full = of/7.6e-3
-let gain_tenth = ot/0.76e-3
+* Gains are taken against the input's peak, 0.03 uA of rest current included. Against the
+* amplitude alone a perfect hold would read a tenth 3.5 % high.
+let gain_full = of/7.63e-3
+let gain_tenth = ot/0.79e-3
 let capture = 100*(gain_tenth/gain_full - 1)
-let capture_early = 100*(ote/ofe*10 - 1)
-let capture_late = 100*(ots/ofs*10 - 1)
+let capture_early = 100*(ote/ofe*7.63/0.79 - 1)
+let capture_late = 100*(ots/ofs*7.63/0.79 - 1)
 let rl_kohm = -0.3/irl*1e-3
 let current_gain = gain_full/rl_kohm
 let ab = 100*(oab - oba)/(0.5*(oab + oba))

@@ -22,7 +22,7 @@ Vip ip 0 0.75
 Vin in 0 0.75
 
 * REPLICA OF RDEG, BIASED NEAR THE PAIR SOURCES
-XRrep rep1 rep2 0 sky130_fd_pr__res_high_po W=1 L=108
+XRrep rep1 rep2 0 sky130_fd_pr__res_high_po_0p69 L=69.66
 Vrep1 rep1 0 0.475
 Vrep2 rep2 0 0.425
 

@@ -6,8 +6,9 @@ the run that made them. "Bench" means a committed deck under benches/ run with
 ``signoff sim signoff/eripa.toml BENCH --corner CORNER`` on the schematic netlists.
 "Scratch run" means a deck that was run once to find a cause and is not kept; its
 circuit and conditions are given so that it can be repeated. Figures without a corner
-are at tt_1v80_27C. Every figure here is from the schematic; nothing is from an
-extracted layout or from the model.
+are at tt_1v80_27C. Every figure here is from the schematic unless the entry says
+"extracted": eripa_hold and eripa_ctrl are drawn (section Layout) and their extracted
+netlists replace their schematics in every detector bench; nothing is from the model.
 
 Corners of the first cut
 ------------------------
@@ -127,6 +128,23 @@ with irect's peak, so a delay inside the hold block was not seen. Fix: a copy of
 feeds a hold block in the bench, and the margin is taken at its track switch opening
 (timing bench: 18.3 degrees at 30 mV, 38.3 at 300 mV, worst cases).
 
+Resistors
+---------
+
+**The layout generators draw res_high_po only at fixed widths.** Magic's generators in
+the kit draw res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um and ignore any other
+width, and the extraction names each its own device (res_high_po_0p69 and so on), so a
+W 1 or W 2 resistor of the schematic could neither be drawn nor pass LVS (scratch Magic
+run). Fix: every resistor is now the kit's fixed-width device. Each length was chosen for
+the same resistance at tt_1v80_27C (scratch operating points of each old and new size):
+W 1 and W 0.5 became res_high_po_0p69, W 2 became res_high_po_1p41, and W 0.35
+became res_high_po_0p35. The 0p69 device is about 7 % higher per square than the W 1
+one, and its temperature coefficient agrees within 0.1 % between −40 and 125 C. RL,
+R_deg, R_s and the bias resistor are all res_high_po_0p69, so the gain stays a ratio of
+like parts. RL was then set to 80.2 um for out = A at tt (transfer bench: gain 0.962 with
+the resistance of the old RL, accuracy 1.01 % after). The planted fault keeps its form,
+RZ at a tenth of its length.
+
 Control paths (eripa_ctrl)
 --------------------------
 
@@ -201,6 +219,46 @@ edge. At 30 mV the one edge that falls about 20 ns after a supply edge moves 8.7
 at tt and 9.3 at ss. Cause: the load's gate-drain and drain-well capacitance (about
 2.7 fF of 34 fF at o1) puts about 4 mV on o1, which decays in about 7 ns against a
 55 mV swing at 30 mV. The detector's supply row judges what this does at the output.
+
+**The control paths oscillated with no carrier at ff and −40 C.** At ff_1v98_m40C the
+ctrl bench gave 30 mV edges 88.6 degrees before the peak and lost never rose (crossings
+run). Cause: with no carrier the DC-coupled chain rests at its trip, and both paths
+oscillated in phase at about 31 MHz. The switching stages kicked the shared bias lines
+(pbias 18 mV p-p, scratch run of the ctrl bench), and the loads of stages 1 and 2 on
+pbias closed the loop. With those two loads on an ideal, quiet pbias the edges came 18.6
+to 29.8 degrees late and lost rose (scratch run). Fix: stages 1 and 2 take their loads
+from pbf, a copy of pbias through 600 kOhm (res_high_po_0p35) with 0.5 pF to vdd,
+pulled to vdd in power-down. The resistor carries no DC current, so Iu and the trip
+match of stage 2 are unchanged. 200 kOhm still oscillated, and 1 MOhm slowed wake-up to
+2.42 us at ss. Result (ctrl bench, ff_1v98_m40C): 18.7 to 29.8 degrees, lost 0.33 us
+after the last peak.
+
+**The filter's resistor body set the supply coupling.** With the body of that resistor
+on vss, pbf had its capacitance to ground, and a supply edge moved the loads' Vsg for the
+whole filter time: 11.6 degrees worst edge shift at 30 mV against 4.0 with the body on
+vdd (scratch deck with two bias and control blocks, one on a steady vdd and one on the
+supply square, 108 edges a path). The resistor is drawn over an n-well at vdd.
+
+**A supply edge moved the 30 mV edges by 8.9 degrees.** Cause: the load's drain-well and
+gate-drain capacitance puts a kick on o1. Fix: MD1, an off pfet of the load's geometry
+(W 4 L 1, gate and source at vdd) with its drain on a1, puts the same kind of charge on
+the stage input, and stage 1 answers with the opposite step on o1. An lvt copy was a
+little better but leaked into RF at 125 C (edges −7.0 degrees at ff_1v98_125C), so MD1
+is standard Vt. Result (same scratch deck): 1.2 degrees worst at tt and 0.9 at ss. The
+detector's supply row did not follow (2.15 % at tt against 2.00 %, supply bench), so the
+control edges no longer set it.
+
+**Latest edge at tt, more attempts.** At tt and 30 mV stage 1 accounts for 16.7 degrees
+and stages 2 and 3 for the rest (scratch run, crossing of each node). Attempts (ctrl
+bench at tt, latest edge): input devices W 4 L 2 (51.0) and W 2 L 2 (43.6); stage 1 and
+2 loads cascoded from pcas (38.9, and lost never rose); stage 3 at 2 Iu with MN3 doubled
+(33.9); a fully differential second stage (37.9); an advance network, res_high_po and
+MIM from the other input into a1 (27.9 with 1.25 MOhm and 128 fF). The advance network
+met every ctrl row but was withdrawn, because it moves every edge earlier by
+RX·CX·ω (2 to 8 degrees over the corners) without shortening the 30 mV crossing, one
+mismatch sample came within 1.7 degrees of the peak, and the supply row read 2.41 %.
+With the circuit as kept, the latest edge at tt is 33.4 degrees and the mismatch run's
+earliest 19.5 (ctrl bench).
 
 Peak hold (eripa_hold)
 ----------------------
@@ -340,6 +398,53 @@ are in the detector: +0.16 % on the same netlist.
 each at ff hot, 1.21 uA in all (scratch transient with pd high). Fix: every gate is
 L 0.25; the switch still opens within 1.4 ns at ss. Result: 0.026 uA at ff.
 
+**The hold bench read a tenth 3.5 % high by its own divisor.** The bench's clean
+currents are 0.03 uA plus the amplitude times abs(sin), and it divided the held outputs
+by the amplitudes alone (7.6 and 0.76 uA). An exact peak hold then read +3.5 % on
+hold_capture and +0.4 % on hold_current_gain. Fix: the gains are taken against the
+input's peak (7.63 and 0.79 uA). Result (hold bench, block unchanged): capture −0.19 /
++1.17 / +5.22 % at ss / tt / ff (+3.3 / +4.7 / +8.9 with the old divisor), current gain
+0.913 / 0.979 / 1.026. Part of the capture error that the entry above put on the output
+mirror was this divisor.
+
+**Where the current gain goes at ss.** A DC hold (scratch deck, holder A tracks a DC
+current and then drives out) gives 1.008 from input to output at ss, so the mirror,
+the copies and RL are not the cause: the copies match M1a within 0.3 % and the mirror
+adds 1.1 %. The DC mirror ratios at ff are 1.020 at 7.6 uA and 1.027 at 0.76 uA with
+MOD and MOO W 8 L 3 (the 1.051 and 1.134 above were for the L 1 mirror). In a scratch copy
+of the hold bench at ss the loss is dynamic and lies in two places: M1a reaches only
+0.942 of the input peak, because while X climbs back after M3 was off, RZ and CZ take
+0.2 to 0.45 uA of the input near the peak; and the hold capacitor trails T by about
+8 ns through RS and the W 0.84 switch, so it is 2.2 mV short when the switch opens
+(0.953). At ff a tenth reads high for another reason: IL_high (2.6 uA) is three times
+that peak, M3 never turns off, and when IL_high stops at the zero crossing M3 keeps
+charging T past the peak.
+
+**Attempts on hold_current_gain at ss and hold_capture at ff** (reduced scratch copy of
+the hold bench, gain / capture at ss | tt | ff; main's block reads 0.913 / −1.3 | 0.979 /
++1.1 | 1.026 / +5.2 there):
+
+- three output mirrors with equal Vsd by construction (a cascode mirror with both devices
+  as diodes, the same at W 16, and self-cascodes): two stacked lvt diodes take 1.60 V of
+  1.62 V at ss and −40 C (0.29 of the DC gain), and the self-cascodes read a tenth 2.7 to
+  11.4 % high;
+- M3's limit at four units: 0.912 | 0.979 | 1.026, the limit is not reached;
+- RZ 200 kOhm: 0.936 / −5.5 | 1.003 / −0.2 | 1.040 / +5.7;
+- IL_low 8 and 16 units: 0.924 / −2.5 | 0.982 / −0.3 | 1.018 / +3.2 and 0.939 / −4.0 |
+  0.980 / −2.6 | 1.001 / −0.5;
+- RS 2.5 kOhm: 0.944 / −1.4 | 1.003 / +1.8 | 1.044 / +6.2;
+- hold switches W 2 with six IL_low units: 0.937 / −2.2 | 0.989 / −0.6 | 1.019 / +2.4 on
+  the hold bench, but the detector's ripple at tt rose from 0.08 to 0.46 % (ripple bench
+  on a scratch copy), which would take the margin of ripple_mismatch, so it was taken
+  back;
+- IL_low 16, RS 1.7 kOhm, W 2 switches and the M1a family at L 1.5: 0.974 / +1.2 at ss
+  and 0.998 / +1.0 at tt on the hold bench, but the held value fell 7 to 9 % between 15
+  and 35 degrees of lateness (about 1 % on the block as kept), so the droop after the
+  peak would reach the transfer; taken back.
+
+The next step is an X that recovers after M3 was off without the RZ and CZ path taking
+current at the peak.
+
 Rectifier (eripa_rect)
 ----------------------
 
@@ -402,6 +507,58 @@ seven samples pol and the commutator lose the zero crossing at 30 mV and the rec
 stops. Cause: the push and pull copies of the first stage are single pairs of 1 to 2 um²
 lvt devices at Iq = Iu/2, about 10 % one sigma each in weak inversion. Not yet resized.
 
+**The output mirror's cascode line follows the mirror.** The fixed diode line sat 0.74 V
+below vdd, outside the window that the lvt mirror's Vsg leaves at ff hot (op point: the
+diode-side cascode at 34 mV Vsd, the mirror copying 3.48 uA for 2.87 uA). Fix: the
+keep-alive current flows from the mirror's gate node q through R_q into its sink, so the
+cascode gates sit Ik·R_q below q (about 0.12 V at ff hot, 0.07 V at tt) whatever the
+mirror's Vsg, and the mirror devices are L 1 against DIBL (at L 0.5, 1.5 to 6 % copy
+error for 20 to 50 mV of Vsd difference at 125 C, scratch op points). A regulated
+cascode was built first and cannot work at ss, where q sits at 0.99 V, below the
+1.1 V output. Result: the rect bench gives its figures at ff_1v98_125C.
+
+**The 30 mV peak at ff was a switching spike.** pol rose one gate delay before polb
+fell, so all four transmission gates conducted together at every rising edge of pol and
+the spike was read as the peak. Fix: pol and polb come from cross-coupled NOR3 gates and
+never overlap, and the gates are W 4 nfet and W 8 L 0.35 pfet. Result (rect bench, ff
+hot): lag 20.6 degrees, now the real lag.
+
+**ff −40 C rang.** t1 and b1, high-impedance bias nodes loaded by the followers' gates,
+rang with r1 and r2 at about 30 MHz once the carrier started (227 mV p-p on ip30, scratch
+rerun of the rect bench), which gave the 200 mV excursion and 110 degree lag on record.
+Fix: 0.5 pF MIM on each, with power-down switches on b1, gp1 and gp2 so that irect is off
+in power-down. Result (rect bench, ff_1v98_m40C): excursion 63.3 mV, lag 12.8 degrees,
+halves 0.31 %.
+
+**Excursion and lag at ss.** The class-AB input's own swing set the excursion (117 mV at
+ss), and the lag at 30 mV stayed above 20 degrees. Fix: the quiescent current is Iu
+(R_b1 halved, so the rest voltage stays), and the keep-alive Iu/2 with R_q halved,
+returned at 96.5 % through a cascoded pair (ratio 0.980 against 0.98 nominal at ff hot).
+Result (rect bench, ss / tt / ff / ff −40 C): excursion 93.4 / 52.9 / 38.1 / 63.3 mV, lag
+19.2 / 16.0 / 18.6 / 12.8 degrees, halves 0.11 / 0.03 / 0.02 / 0.31 %, rest current
++0.0006 / 0.076 / 0.298 / 0.185 uA, before the resistor widths above; operating current
+251 uA at tt (230 before).
+
+**The rest current at ff is mostly the OTA's (open).** 0.298 uA at ff_1v98_125C against
+0.1. About 0.18 uA is the OTA's own common-mode output offset at ff hot (ota bench 0.173,
+op point 0.178 into r1), which the commutated rectifier passes straight to irect. At ss
+the rest current is positive only through the 96.5 % return (96 % gave +0.013 uA and a
+lag of 20.2 degrees). Attempts (rect bench at ff hot): L 1 mirrors with the tracking
+line and Iu/4 keep-alive (0.248); Iq = Iu (0.407) and with a cascoded keep-alive pair
+(0.381); a mirror diode of twice the density (0.157, but −0.003 at tt and −0.033 at ss);
+rejection of the OTA's common mode in the rectifier with r2's pull current from q (0.044
+at ff hot, but at ss it leaves 47 mV of Vds and 208 mV of excursion); r2's pull copy
+through a cascode on pcl (−0.34, copy in triode); five OTA cascode-line and load sizings
+(0.131 to 0.42 uA of OTA offset, the best at 13.8 degrees of OTA lag at ff), all taken
+back. The OTA's diode-side cascode is in triode at ff hot with a window closed to about
+3 mV, so the offset needs another load structure.
+
+**Rest-current mismatch, attempt.** Over ten samples at tt (rect bench with samples) the
+rest current read 0.324, 0.505, −0.283, −0.547 and 0.083 uA in five samples, and the other
+five stopped the bench (pol late or chattering, or no peaks). Doubling Iq doubled the
+copies' absolute spread. A four times larger push and pull area costs about 5 degrees of
+lag at tt, which ss has no room for, and degeneration has no headroom at ss.
+
 OTA (eripa_ota)
 ---------------
 
@@ -439,3 +596,93 @@ and in; halves 4.4 % one sigma (rect bench). More drop or larger pfet units cost
 
 **Power-down current at ff.** The L 0.15 pfet of the local pd inverter leaked 0.37 uA at
 125 C. Fix: L 0.5. Result: ota_ipd_ua 0.263 at ff.
+
+Layout
+------
+
+eripa_hold and eripa_ctrl are drawn by layout/eripa_hold.tcl and layout/eripa_ctrl.tcl
+with the kit's generators. Each device's terminals reach horizontal m3 tracks through m2
+stubs, and every port is labelled on its track. Both pass Magic's full rules, KLayout's
+DRC and LVS (``signoff run signoff/eripa_hold.toml`` and ``signoff/eripa_ctrl.toml``).
+The wire loads of the two schematics are gone, because LVS refuses ideal elements and
+extraction replaces them. The wire loads between blocks in netlist/eripa.spice stay,
+because no top level is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area, um2
+     - Size, um
+     - Matching
+   * - eripa_ctrl
+     - 12098
+     - 370 x 33
+     - path A drawn as the mirror image of path B about the centre line, each in its own
+       p-tap ring; extracted node capacitances of the two paths agree to 0.01 fF
+   * - eripa_hold
+     - 33629
+     - 337 x 100
+     - M1A, M1BA and M1BB as four W 4 L 2 units each in the order A BA BB A BA BB BB BA
+       A BB BA A with a dummy at each end; CLA and CLB as four 8 x 8 MIM units each in
+       the order A B B A B A A B; MOD and MOO side by side
+
+**The first control paths layout was 90 degrees late.** On its extracted netlist the
+block bench (benches/ctrl_block.sp, the block alone with ideal Iu of 5.5 uA) gave the
+latest edge 90.6 / 88.6 / 105.7 degrees after the peak at tt / ss / ff, against 29.5 on
+the schematic without wire loads. Cause: wiring capacitance on the stage outputs and
+the coupling from a1 to o1 (7.6 fF on neighbouring tracks), which stage 1 multiplies by
+its gain. Without the extracted capacitance on o2 alone the tt figure fell by 14 degrees.
+Fixes, each checked with the block bench on the extracted netlist: a1 on a track beside
+vss only and devices top-aligned so that stubs are about 2 um (66.9 / 69.5 / 75.0); RF
+with its a1 end towards the centre and its ends facing the tracks, loads beside their
+stages (50.9 / 47.7 / 54.4); the stage outputs on the lowest tracks with vss between o1
+and o2 (46.8 / 45.9 / 49.9); the stage devices, loads and MD1 split into two fingers with a
+shared drain, which halves the drain junction on o1, o2 and o3 (42.4 / 42.4 / 44.2); the
+MIMs moved over the devices (41.2 / 41.8 / 43.3, area 18349 to 12098 um2). The block row
+(ctrl_lateness, at most 45 degrees) is met with 1.7 degrees to spare at ff; the same
+bench gives 27.2 / 28.5 / 26.4 on the schematic.
+
+**The hold block's capture at a tenth follows its node capacitance.** The block bench
+(benches/hold_block.sp, the block alone with ideal Iu) reads the capture error at a tenth
+of full scale +3.76 / +2.69 / +0.57 % at ss / tt / ff on the schematic with its old wire
+loads and +4.85 / +4.18 / +2.42 % without them. Layout attempts, extracted: every net on
+one full-width track (−72.9 / −49.1 % at ss / tt, from 58 fF between irect and t and
+51 fF between ca and cb); a channel split by rows with vss shields between analog tracks
+(+5.37 / +4.02 / −3.21 %, 46923 um2); the same compacted, as kept (+7.13 / +4.81 /
+−2.63 %, 33629 um2); the analog row ordered along the loop, which took irect from 57 to
+29 fF (+10.78 / +9.52 / +1.29 %); RZ in four legs (+7.24 / +4.94 / −2.53 %). Less
+capacitance on irect makes the error larger, so the row is a matter of the loop's
+compensation at a tenth (RZ and CZ at X, RS and CL) sized with the extracted node
+capacitances (irect 57, t 85, ca and cb 103, od 69 fF), not of the layout alone.
+
+**Resistors drawn bent.** The generator's snake of res_high_po extracts as one device
+whose length does not scale exactly with the leg length (nx 20 of 32.76 um gave 645.09
+against 655.3, 1.6 % short; 4 legs of 19.905 um gave 80.66 and of 19.85 um 79.97), so
+each leg length was found by extraction: RF 48 legs of 13.65 um (657.15 against
+655.29), RPF 48 of 11.82 (569.31 against 567.38), RZ 8 of 24.55 (196.13 against
+196.14), RL and R2 4 of 19.9 (80.17 against 80.2).
+
+**Generator traps.** The FIXED_BBOX of cap_mim_m3_1 leaves out the bottom-plate strip,
+so the cell's origin sits 0.73 um off the box centre and the first LVS found every bottom
+plate open; the scripts place MIMs by that offset. ``n_guard 1`` on res_high_po_0p35
+fails Magic's rpm.3 on its own, so RPF is drawn with ``guard 0`` inside the n-well of the
+neighbouring pfets, which ties its body to vdd (the extracted netlist shows it so).
+
+**The extracted control paths oscillate with no carrier (open).** With both drawn blocks
+in the detector, the ctrl bench gives no value at any corner (signoff run of
+2026-12-25): after the carrier stops, vc1 and vc2 keep toggling every 25 ns and lost
+never rises (scratch rerun of the ctrl bench at tt_1v80_27C with vc1, vc2 and lost
+written out). On the schematic the chain rested quietly at the same point. The DC-coupled
+chain rests at its trip with no carrier, so any coupling from a later stage back to an
+earlier one closes a loop, and the extracted wiring adds such coupling (a1 to o1 was
+7.6 fF before the tracks were reordered). With a carrier the paths work: the hold timing
+margin reads 54.2 / 31.2 / 12.9 degrees at ss / tt / ff in the same run. Not yet mended;
+hysteresis in stage 3 (design review, X2) is the first step.
+
+**The planted hold fault moved to the layout.** The slip on RZ (a tenth of its length)
+was a patch to the schematic script, which no bench simulates once the block is drawn, so
+it was no longer caught (signoff run of 2026-12-25). The same slip in the layout script
+(legs of 2.455 um for 24.55 um) gives hold_stability 28.4 / 29.3 / 28.5 degrees at ss /
+tt / ff (holdloop bench on a patched copy), against at least 45. Both faults stay listed,
+the schematic one as a miss in signoff/pending.

@@ -342,3 +342,66 @@ specification and a description of the blocks as built. Its findings are open it
      - minor
      - A shared cascode line for the sink copies and the tails.
      - ota bench; accuracy at ff
+
+Review of the rectifier and control-path changes
+------------------------------------------------
+
+The rectifier's tracking cascode line, its non-overlapping pol phases, its doubled
+quiescent and keep-alive currents and the bypass of its bias nodes, and the control
+paths' filtered load line, their supply-kick copy MD1 and the removal of their wire loads
+went in after simulation, because they were found while mending the corner runs. They
+were then reviewed by a reviewer who saw only the specification and the two changed
+blocks and worked scratch decks with ideal bias lines, an ideal OTA and an nfet diode in
+place of the hold input. Those stand-ins limit the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ss, −40 C and 1.62 V the keep-alive drops only 53 mV across R_q, so the mirror
+       diode's cascode is in triode at rest and the output cascode follows it as q falls
+       with current. DC transfer 3 % low at 10 uA, 9 % at 20 uA and 20 % at 30 uA there,
+       within 1 % at tt and ff. M_qsw, standard Vt with its body at vdd, drops about 0.3 V
+       between qz and irect.
+     - serious
+     - pcl from its own low-voltage cascode reference sized for the largest current, and
+       M_qsw's body on its source or the mirror switched off at its gates.
+     - transfer_error and accuracy at ss, hold_current_gain; open (the detector reads
+       gain 0.87 at ss)
+   * - X2
+     - With no carrier, the supply square makes vc1 pulse 8 to 18 ns at each supply edge at
+       ff and −40 C, and vc1, vc2 and lost pulse on falling edges at ff, 125 C and
+       1.62 V. MD1 leaves 2 mV on o1, and stage 2's gain of about 40 puts 60 mV on o2,
+       which rests at stage 3's trip.
+     - moderate
+     - Hysteresis in stage 3 wider than the disturbance, or less DC gain in stage 2, and a
+       no-carrier supply case at ff as a row.
+     - open; not covered by a row
+   * - X3
+     - Over 24 fixed seeds at ss, 1.62 V, at −40 C and 125 C, seven samples cut the output
+       mirror off at rest (irect about 1 pA), others reach 0.78 uA. The 96.5 % return
+       leaves 1.75 % of Iu against several per cent of copy mismatch.
+     - moderate
+     - A return margin set from the measured spread, or larger copy devices, and the rest
+       current in the mismatch run.
+     - pending rect_mismatch
+   * - X4
+     - Each transmission gate's pfet is driven by the other phase, so all four pfets
+       conduct while both phases are low (0.3 to 0.5 ns an edge at ss, up to 139 mV between
+       ip and in) and in power-down.
+     - minor
+     - Each pfet driven by the inverse of its own nfet's gate.
+     - open; the average output moved by 0.2 % in the reviewer's run
+   * - X5
+     - The control paths' schematic no longer carries wire loads, so a schematic run of
+       the block leaves out the node capacitance that sets its lag.
+     - minor
+     - Every detector and block bench simulates the extracted eripa_ctrl (layout key in
+       signoff/eripa.toml); the schematic is only the LVS reference.
+     - every detector row; eripa_ctrl's own row

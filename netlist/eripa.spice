@@ -11,7 +11,8 @@ Xctrl inp inn vc1 vc2 lost pd nbias ncas pbias pcas vdd vss eripa_ctrl
 
 * WIRE LOADS BETWEEN BLOCKS
 * Estimates for routes of 100 to 300 um on metal 2 and 3 at about 0.1 fF/um,
-* to be replaced by the extracted values once the core is drawn.
+* kept while only the blocks are drawn: extraction of a block covers its own wiring and
+* not the routes between blocks.
 Cw_inp inp vss 20f
 Cw_inn inn vss 20f
 Cw_ip ip vss 15f

@@ -4,11 +4,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).parent.parent
-SIZE = re.compile(r"\bW=([0-9.]+)\s+L=([0-9.]+)")
+SIZE = re.compile(r"\b(sky130_fd_pr__res_high_po\w*)\s+L=([0-9.]+)")
 
 
 def size(path, name):
-    """W and L of one res_high_po instance, by its name at the start of a line."""
+    """Model and L of one res_high_po instance, by its name at the start of a line."""
     path = ROOT / path
     if not path.is_file():
         pytest.fail(f"missing {path}; run make netlist first")
@@ -16,8 +16,8 @@ def size(path, name):
         if line.split() and line.split()[0].lower() == name.lower():
             match = SIZE.search(line)
             if match:
-                return tuple(float(value) for value in match.groups())
-    pytest.fail(f"{name} with W and L not found in {path}")
+                return match.group(1), float(match.group(2))
+    pytest.fail(f"{name} with a model and L not found in {path}")
 
 
 # REPLICA RESISTORS

@@ -63,7 +63,7 @@ C {lab_pin.sym} 180 -250 0 0 {name=l33 lab=n1}
 C {lab_pin.sym} 220 -220 0 1 {name=l34 lab=ns2}
 C {lab_pin.sym} 220 -250 0 1 {name=l35 lab=vss}
 T {ratio 4} 240 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 -140 0 0 {name=RS W=1 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 -140 0 0 {name=RS L=28.36 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -170 0 0 {name=l36 lab=ns2}
 C {lab_pin.sym} 200 -110 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 180 -140 0 0 {name=l38 lab=vss}

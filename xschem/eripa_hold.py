@@ -9,7 +9,7 @@ from typeout import Schematic  # noqa: E402
 
 sch = Schematic(["irect", "pol", "vc1", "vc2", "lost", "out", "pd", "bias_ok",
                  "nbias", "ncas", "pbias", "pcas", "vdd", "vss"])
-nmos, pmos, resistor, mim, wire_load = sch.nmos, sch.pmos, sch.resistor, sch.mim, sch.wire_load
+nmos, pmos, resistor, mim = sch.nmos, sch.pmos, sch.resistor, sch.mim
 
 # LOGIC GATES
 # L 0.25 instead of the minimum, because minimum-length gates leak about 0.15 uA each at
@@ -82,7 +82,7 @@ pmos("MLIM2", "d3n", "pbias", "vdd", 4, 1, "M3 current limit, two units", lvt=Tr
 # RZ and CZ make X resistive above about 5 MHz, so the loop crosses as one integrator at a tenth of
 # full scale, where M3 runs at IL_low. Without them the loop is two integrators there and rings, and
 # the held value moved by 70 % between 5 and 35 degrees of lateness.
-resistor("RZ", "irect", "xz", 1, 304, "loop zero at X, about 100 kOhm")
+resistor("RZ", "irect", "xz", 0.69, 196.14, "loop zero at X, about 100 kOhm")
 mim("CZ", "xz", "vss", 13.4, 13.4, "loop zero at X, about 0.35 pF, seven times the X node")
 
 # X CLAMP
@@ -113,8 +113,8 @@ nmos("MIL4", "ill_s", "nbias", "vss", 0.5, 16, "IL_low, four units, sets gm3 at 
 # capacitor then lagged T at the peak and the output came out 35 % low.
 mim("CLA", "ca", "vss", 16, 16, "CLA, 0.5 pF")
 mim("CLB", "cb", "vss", 16, 16, "CLB, 0.5 pF")
-resistor("RSA", "t", "sa", 1, 15, "loop zero, about 5 kOhm, 2.5 ns with CLA")
-resistor("RSB", "t", "sb", 1, 15, "loop zero, about 5 kOhm, 2.5 ns with CLB")
+resistor("RSA", "t", "sa", 0.69, 9.65, "loop zero, about 5 kOhm, 2.5 ns with CLA")
+resistor("RSB", "t", "sb", 0.69, 9.65, "loop zero, about 5 kOhm, 2.5 ns with CLB")
 nmos("MSA", "sa", "ta", "ca", 0.84, 0.15, "SA, lvt for on-resistance at 0.7 V", lvt=True)
 nmos("MSAD", "ca", "tab", "ca", 0.42, 0.15, "SA dummy, half size, cancels injection", lvt=True)
 nmos("MSB", "sb", "tb", "cb", 0.84, 0.15, "SB, lvt for on-resistance at 0.7 V", lvt=True)
@@ -140,10 +140,10 @@ pmos("MOO", "o1m", "od", "vdd", 8, 3, "output mirror, 1:1", lvt=True)
 pmos("MOOC", "o1", "pcas", "o1m", 4, 1, "output cascode", lvt=True)
 
 # OUTPUT FILTER
-RL_LENGTH = 119.5  # um, sets out = A at typical with the OTA, rectifier and control paths of the corner rework
-resistor("RL", "o1", "vss", 1, RL_LENGTH, "RL, sets the gain, about 38 kOhm")
+RL_LENGTH = 80.2  # um, sets out = A at typical with the OTA, rectifier and control paths as they stand
+resistor("RL", "o1", "vss", 0.69, RL_LENGTH, "RL, sets the gain, about 38 kOhm")
 mim("CO1", "o1", "vss", 30, 30, "first section, about 70 ns with RL")
-resistor("R2", "o1", "out", 1, RL_LENGTH, "second section, equal to RL")
+resistor("R2", "o1", "out", 0.69, RL_LENGTH, "second section, equal to RL")
 mim("CO2", "out", "vss", 19, 19, "second section, about 70 ns with the 1 pF load")
 
 # POWER-DOWN CLAMPS
@@ -151,12 +151,6 @@ for node in ["irect", "t", "ca", "cb", "g", "o1", "out"]:
     nmos(f"MPD_{node}", node, "relb", "vss", 0.42, 0.15, "power-down clamp")
 pmos("MPD_od", "od", "rel", "vdd", 0.42, 0.15, "power-down, mirror off")
 pmos("MPD_d3n", "d3n", "rel", "vdd", 0.42, 0.15, "power-down, M3 off")
-
-# WIRE LOADS
-for node, value in [("irect", "20f"), ("t", "15f"), ("ca", "10f"), ("cb", "10f"),
-                    ("out", "10f"), ("od", "10f")]:
-    wire_load(f"CW_{node}", node, value)
-
 
 if __name__ == "__main__":
     sch.write(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_suffix(".sch"), "eripa_hold.py")

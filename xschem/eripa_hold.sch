@@ -529,7 +529,7 @@ C {lab_pin.sym} -20 2100 0 0 {name=l338 lab=pbias}
 C {lab_pin.sym} 20 2070 0 1 {name=l339 lab=vdd}
 C {lab_pin.sym} 20 2100 0 1 {name=l340 lab=vdd}
 T {M3 current limit, two units} 40 2080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2100 0 0 {name=RZ W=1 L=304 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 2100 0 0 {name=RZ L=196.14 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 2070 0 1 {name=l341 lab=irect}
 C {lab_pin.sym} 400 2130 0 1 {name=l342 lab=xz}
 C {lab_pin.sym} 380 2100 0 0 {name=l343 lab=vss}
@@ -624,12 +624,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2400 0 0 {name=CLB model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 2000 2370 0 1 {name=l400 lab=cb}
 C {lab_pin.sym} 2000 2430 0 1 {name=l401 lab=vss}
 T {CLB, 0.5 pF} 2040 2380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 2400 0 0 {name=RSA W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2400 2400 0 0 {name=RSA L=9.65 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 2370 0 1 {name=l402 lab=t}
 C {lab_pin.sym} 2400 2430 0 1 {name=l403 lab=sa}
 C {lab_pin.sym} 2380 2400 0 0 {name=l404 lab=vss}
 T {loop zero, about 5 kOhm, 2.5 ns with CLA} 2440 2380 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 2400 0 0 {name=RSB W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2800 2400 0 0 {name=RSB L=9.65 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 2370 0 1 {name=l405 lab=t}
 C {lab_pin.sym} 2800 2430 0 1 {name=l406 lab=sb}
 C {lab_pin.sym} 2780 2400 0 0 {name=l407 lab=vss}
@@ -736,7 +736,7 @@ C {lab_pin.sym} -20 3000 0 0 {name=l473 lab=pcas}
 C {lab_pin.sym} 20 2970 0 1 {name=l474 lab=o1m}
 C {lab_pin.sym} 20 3000 0 1 {name=l475 lab=vdd}
 T {output cascode} 40 2980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 3000 0 0 {name=RL W=1 L=119.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 3000 0 0 {name=RL L=80.2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 2970 0 1 {name=l476 lab=o1}
 C {lab_pin.sym} 400 3030 0 1 {name=l477 lab=vss}
 C {lab_pin.sym} 380 3000 0 0 {name=l478 lab=vss}
@@ -745,7 +745,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3000 0 0 {name=CO1 model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 800 2970 0 1 {name=l479 lab=o1}
 C {lab_pin.sym} 800 3030 0 1 {name=l480 lab=vss}
 T {first section, about 70 ns with RL} 840 2980 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 3000 0 0 {name=R2 W=1 L=119.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 3000 0 0 {name=R2 L=80.2 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 2970 0 1 {name=l481 lab=o1}
 C {lab_pin.sym} 1200 3030 0 1 {name=l482 lab=out}
 C {lab_pin.sym} 1180 3000 0 0 {name=l483 lab=vss}
@@ -808,27 +808,3 @@ C {lab_pin.sym} 380 3300 0 0 {name=l519 lab=rel}
 C {lab_pin.sym} 420 3270 0 1 {name=l520 lab=vdd}
 C {lab_pin.sym} 420 3300 0 1 {name=l521 lab=vdd}
 T {power-down, M3 off} 440 3280 0 0 0.15 0.15 {}
-C {capa.sym} 800 3300 0 0 {name=CW_irect value=20f m=1}
-C {lab_pin.sym} 800 3270 0 1 {name=l522 lab=irect}
-C {lab_pin.sym} 800 3330 0 1 {name=l523 lab=vss}
-T {wire load, estimate} 840 3280 0 0 0.15 0.15 {}
-C {capa.sym} 1200 3300 0 0 {name=CW_t value=15f m=1}
-C {lab_pin.sym} 1200 3270 0 1 {name=l524 lab=t}
-C {lab_pin.sym} 1200 3330 0 1 {name=l525 lab=vss}
-T {wire load, estimate} 1240 3280 0 0 0.15 0.15 {}
-C {capa.sym} 1600 3300 0 0 {name=CW_ca value=10f m=1}
-C {lab_pin.sym} 1600 3270 0 1 {name=l526 lab=ca}
-C {lab_pin.sym} 1600 3330 0 1 {name=l527 lab=vss}
-T {wire load, estimate} 1640 3280 0 0 0.15 0.15 {}
-C {capa.sym} 2000 3300 0 0 {name=CW_cb value=10f m=1}
-C {lab_pin.sym} 2000 3270 0 1 {name=l528 lab=cb}
-C {lab_pin.sym} 2000 3330 0 1 {name=l529 lab=vss}
-T {wire load, estimate} 2040 3280 0 0 0.15 0.15 {}
-C {capa.sym} 2400 3300 0 0 {name=CW_out value=10f m=1}
-C {lab_pin.sym} 2400 3270 0 1 {name=l530 lab=out}
-C {lab_pin.sym} 2400 3330 0 1 {name=l531 lab=vss}
-T {wire load, estimate} 2440 3280 0 0 0.15 0.15 {}
-C {capa.sym} 2800 3300 0 0 {name=CW_od value=10f m=1}
-C {lab_pin.sym} 2800 3270 0 1 {name=l532 lab=od}
-C {lab_pin.sym} 2800 3330 0 1 {name=l533 lab=vss}
-T {wire load, estimate} 2840 3280 0 0 0.15 0.15 {}

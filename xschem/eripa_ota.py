@@ -9,12 +9,12 @@ from typeout import Schematic  # noqa: E402
 
 CORE_WIDTH = 20            # core unit, nfet_01v8_lvt L 0.5
 CORE_RATIO = 4
-RS_LENGTH = 55             # R_s, res_high_po W 1
-RDEG_LENGTH = 108          # R_deg, res_high_po W 1
+RS_LENGTH = 35.46          # R_s, res_high_po_0p69
+RDEG_LENGTH = 69.66        # R_deg, res_high_po_0p69
 NFET = (8, 2)              # tail, sink and line units, W and L
 PFET = (4, 1)              # load and output units, lvt
 CASCODE = (8, 1)           # pfet cascodes, lvt
-SEGMENT = (2, 60)          # degeneration segment, res_high_po
+SEGMENT = (1.41, 41.1)     # degeneration segment, res_high_po_1p41
 PLINE_DIODE = (1, 1)       # pfet cascode line, lvt
 NLINE_DIODE = (0.42, 1.1)  # nfet cascode line, standard Vt
 LEAD_SIDE = 6              # MIM across R_deg
@@ -48,7 +48,7 @@ sch.pmos("M_pdp", "pdb", "pd", "vdd", 1, 0.5, "local pd inverter, L 0.5 against 
 sch.section("CONSTANT-GM CORE")
 sch.nmos("M_c1", "nc1", "nc1", "vss", CORE_WIDTH, 0.5, "core unit, one eighth of the pair at the same density", lvt=True)
 sch.nmos("M_c2", "pg", "nc1", "ncs", CORE_WIDTH * CORE_RATIO, 0.5, f"{CORE_RATIO} units, ratio 1:{CORE_RATIO}", lvt=True, nf=CORE_RATIO)
-sch.resistor("R_s", "ncs", "vss", 1, RS_LENGTH, "sets gm of the core unit, same W as Rdeg")
+sch.resistor("R_s", "ncs", "vss", 0.69, RS_LENGTH, "sets gm of the core unit, same W as Rdeg")
 sch.pmos("M_cp1", "nc1", "pg", "vdd", 4, 2, "core mirror, L 2 for output resistance", lvt=True)
 sch.pmos("M_cp2", "pg", "pg", "vdd", 4, 2, "core mirror diode", lvt=True)
 sch.pmos("M_cp3", "ntd", "pg", "vdd", 4, 2, "copy to the tail line", lvt=True)
@@ -124,7 +124,7 @@ for side, inp, out in (("a", "inp", "ip"), ("b", "inn", "in")):
 # C_lead puts a zero at about 60 MHz into Gm, which cancels most of the load mirror's
 # lag at 6.78 MHz and raises |Gm| there by about 0.5 %.
 sch.section("DEGENERATION")
-sch.resistor("R_deg", "sb", "sa", 1, RDEG_LENGTH, "B*Gm = 25 uS at tt with the pair's 2/gm")
+sch.resistor("R_deg", "sb", "sa", 0.69, RDEG_LENGTH, "B*Gm = 25 uS at tt with the pair's 2/gm")
 sch.mim("C_lead", "sa", "sb", LEAD_SIDE, LEAD_SIDE, "72 fF, phase lead for the load mirror pole")
 
 sch.write(Path(__file__).with_suffix(".sch"), "eripa_ota.py")

@@ -14,23 +14,23 @@ sch.section("PD BUFFER")
 sch.pmos("M_pdbp", "pdb", "pd", "vdd", 1, 0.5, "local pd inverter, L 0.5 against leakage at 125 C")
 sch.nmos("M_pdbn", "pdb", "pd", "vss", 0.5, 0.5, "local pd inverter")
 
-# CASCODE LINES
-sch.section("CASCODE LINES")
-sch.nmos("M_pcls", "pcl", "nbias", "vss", 1, 4, "about 0.35 uA")
-sch.pmos("M_pcl", "pcl", "pcl", "vdd", 0.5, 4, "narrow long diode, cascode gates about 0.83 V below vdd", lvt=True)
-sch.pmos("M_pcloff", "pcl", "pdb", "vdd", 0.42, 0.15, "off switch")
+# CASCODE LINE
+sch.section("CASCODE LINE")
 sch.pmos("M_ncls", "ncl", "pbias", "vdd", 1, 1, "about 1.3 uA", lvt=True)
 sch.nmos("M_ncl", "ncl", "ncl", "vss", 1, 4, "narrow long diode for the nfet cascodes", lvt=True)
 sch.nmos("M_ncloff", "ncl", "pd", "vss", 0.42, 0.15, "off switch")
 
 # INPUT STAGE BIAS
-# Iq = Iu/2 in each class-AB input, from the width ratio of M_b1src to the pbias unit.
+# Iq = Iu in each class-AB input, from the width ratio of M_b1src to the pbias unit.
 sch.section("INPUT STAGE BIAS")
-sch.pmos("M_b1src", "t1", "pbias", "vdd", 2, 1, "Iq from pbias, about 2.6 uA at tt", lvt=True)
+sch.pmos("M_b1src", "t1", "pbias", "vdd", 4, 1, "Iq from pbias, about 4 uA at tt", lvt=True)
 sch.nmos("M_b1n", "t1", "t1", "mid1", 12, 0.5, "replica of the nfet followers", lvt=True)
 sch.pmos("M_b1p", "b1", "b1", "mid1", 24, 0.5, "replica of the pfet followers", lvt=True, b="mid1")
-sch.resistor("R_b1", "b1", "vss", 0.5, 200, "Iq*R rises with temperature as the pfet Vsg falls, so the rest voltage stays near 0.8 V")
+sch.resistor("R_b1", "b1", "vss", 0.69, 133.21, "Iq*R rises with temperature as the pfet Vsg falls, so the rest voltage stays near 0.8 V")
 sch.nmos("M_t1off", "t1", "pd", "vss", 0.42, 0.15, "off switch")
+sch.nmos("M_b1off", "b1", "pd", "vss", 0.42, 0.15, "off switch, empties C_b1 before irect is judged off")
+sch.mim("C_t1", "t1", "vss", 16, 16, "0.5 pF, without it t1 and b1 rang with r1 and r2 at ff and -40 C")
+sch.mim("C_b1", "b1", "vss", 16, 16, "0.5 pF, as C_t1")
 
 # COMMUTATOR
 # pol puts the OTA output that carries the positive half-wave on r1 and the other on r2,
@@ -38,8 +38,8 @@ sch.nmos("M_t1off", "t1", "pd", "vss", 0.42, 0.15, "off switch")
 sch.section("COMMUTATOR")
 for name, source, target, on, off in (("p1", "ip", "r1", "pol", "polb"), ("p2", "ip", "r2", "polb", "pol"),
                                       ("n1", "in", "r1", "polb", "pol"), ("n2", "in", "r2", "pol", "polb")):
-    sch.nmos(f"M_swn_{name}", source, on, target, 8, 0.15, "transmission gate, a few mV at full scale at ss", lvt=True)
-    sch.pmos(f"M_swp_{name}", source, off, target, 16, 0.35, "transmission gate, lvt pfet minimum L", lvt=True)
+    sch.nmos(f"M_swn_{name}", source, on, target, 4, 0.15, "transmission gate, small for little charge at each edge", lvt=True)
+    sch.pmos(f"M_swp_{name}", source, off, target, 8, 0.35, "transmission gate, carries the top of the swing at ss", lvt=True)
 
 for k in ("1", "2"):
     r, gn, gp = f"r{k}", f"gn{k}", f"gp{k}"
@@ -47,33 +47,40 @@ for k in ("1", "2"):
     sch.nmos(f"M_nf{k}", gn, "t1", r, 12, 0.5, "takes current pulled from the input, wide for low excursion", lvt=True)
     sch.pmos(f"M_pf{k}", gp, "b1", r, 24, 0.5, "takes current pushed into the input, wide for low excursion", lvt=True, b=r)
     for i in range(2):
-        sch.pmos(f"M_un{k}d{i}", gn, gn, "vdd", 4, 0.5, "pull diode unit, not cascoded as its copy into q", lvt=True)
+        sch.pmos(f"M_un{k}d{i}", gn, gn, "vdd", 2, 1, "pull diode unit", lvt=True)
     for i in range(2):
         sch.nmos(f"M_vp{k}d{i}", f"vp{k}x", gp, "vss", 2, 0.5, "push diode unit", lvt=True)
-        sch.nmos(f"M_vp{k}c{i}", gp, "ncl", f"vp{k}x", 2, 0.5, "cascode, same density", lvt=True)
+        sch.nmos(f"M_vp{k}c{i}", gp, "ncl", f"vp{k}x", 4, 1, "cascode, L 1 against DIBL", lvt=True)
     sch.wire_load(f"C_{r}", r, "10f")
     sch.wire_load(f"C_{gn}", gn, "3f")
     sch.wire_load(f"C_{gp}", gp, "3f")
+    sch.nmos(f"M_{gp}off", gp, "pd", "vss", 0.42, 0.15, "off switch")
 
 # NET CURRENT OF R1
 # Push less pull is exactly the input current, positive while the commutator is right.
 sch.section("NET CURRENT OF R1")
 for i in range(2):
     sch.nmos(f"M_vo{i}", f"vo{i}", "gp1", "vss", 2, 0.5, "push copy unit, 1:1", lvt=True)
-    sch.nmos(f"M_vk{i}", "q", "ncl", f"vo{i}", 2, 0.5, "cascode, same density", lvt=True)
+    sch.nmos(f"M_vk{i}", "q", "ncl", f"vo{i}", 4, 1, "cascode, as M_vp1c", lvt=True)
 for i in range(2):
-    sch.pmos(f"M_uo{i}", "q", "gn1", "vdd", 4, 0.5, "pull copy unit, 1:1, no cascode because q sits one Vsg below vdd", lvt=True)
+    sch.pmos(f"M_uo{i}", "q", "gn1", "vdd", 2, 1, "pull copy unit, 1:1, no cascode because q sits one Vsg below vdd", lvt=True)
 
 # OUTPUT MIRROR
+# The cascode gates sit a fixed drop below q, the keep-alive current in R_q, so both
+# cascodes stay saturated whatever the mirror's Vsg at that corner and current.
 sch.section("OUTPUT MIRROR")
-sch.pmos("M_qd", "qx", "q", "vdd", 4, 0.5, "output mirror diode", lvt=True)
-sch.pmos("M_qc", "q", "pcl", "qx", 4, 0.5, "cascode, same density", lvt=True)
-sch.pmos("M_qo", "qy", "q", "vdd", 4, 0.5, "output unit, 1:1", lvt=True)
-sch.pmos("M_qk", "qz", "pcl", "qy", 4, 0.5, "output cascode, same density as M_qc", lvt=True)
+sch.pmos("M_qd", "qx", "q", "vdd", 2, 1, "output mirror diode, near the pull diodes' density at rest", lvt=True)
+sch.pmos("M_qc", "q", "pcl", "qx", 8, 1, "cascode, a quarter of the density", lvt=True)
+sch.resistor("R_q", "q", "pcl", 0.69, 49.02, "about 0.12 V at ff hot and 0.07 V at tt with the keep-alive")
+sch.pmos("M_qo", "qy", "q", "vdd", 2, 1, "output unit, 1:1", lvt=True)
+sch.pmos("M_qk", "qz", "pcl", "qy", 8, 1, "output cascode, as M_qc", lvt=True)
 sch.pmos("M_qsw", "irect", "pd", "qz", 16, 0.15, "standard-Vt series switch, wide for a small drop, because the lvt pair leaks 40 nA at 125 C in power-down")
+sch.nmos("M_qzoff", "qz", "pd", "vss", 0.42, 0.5, "takes the mirror's leakage in power-down")
 sch.pmos("M_qoff", "q", "pdb", "vdd", 0.42, 0.15, "off switch")
-sch.nmos("M_qka", "q", "nbias", "vss", 2, 2, "keep-alive Iu/4, keeps the mirror biased at the zero crossing and q at the pull diodes' density")
-sch.nmos("M_qkb", "irect", "nbias", "vss", 1.92, 2, "takes 96 % of the keep-alive back out of irect, so the rest current stays positive")
+sch.nmos("M_qka", "qka", "nbias", "vss", 4, 2, "keep-alive Iu/2 through R_q, keeps the mirror biased at the zero crossing")
+sch.nmos("M_qkac", "pcl", "ncl", "qka", 4, 1, "cascode, so both keep-alive units see the same Vds", lvt=True)
+sch.nmos("M_qkb", "qkb", "nbias", "vss", 3.86, 2, "takes 96.5 % of the keep-alive back, so the rest current stays positive at ss")
+sch.nmos("M_qkbc", "qz", "ncl", "qkb", 4, 1, "cascode, as M_qkac", lvt=True)
 sch.wire_load("C_q", "q", "5f")
 
 # POLARITY COMPARATOR
@@ -92,14 +99,20 @@ sch.pmos("M_c1off", "c1", "pdb", "vdd", 0.42, 0.15, "off switch")
 sch.nmos("M_c2off", "c2", "pd", "vss", 0.42, 0.15, "off switch")
 sch.pmos("M_c3p", "c3", "c2", "vdd", 0.84, 0.15, "inverter")
 sch.nmos("M_c3n", "c3", "c2", "vss", 0.42, 0.15, "inverter")
-sch.pmos("M_polp1", "polx", "pd", "vdd", 1.68, 0.15, "NOR with pd")
-sch.pmos("M_polp2", "pol", "c3", "polx", 1.68, 0.15, "NOR with pd")
-sch.nmos("M_poln1", "pol", "c3", "vss", 0.42, 0.15, "NOR with pd")
-sch.nmos("M_poln2", "pol", "pd", "vss", 0.42, 0.15, "NOR with pd")
-sch.pmos("M_pbp1", "polbx", "pd", "vdd", 1.68, 0.15, "NOR with pd, both switch phases off in power-down")
-sch.pmos("M_pbp2", "polb", "pol", "polbx", 1.68, 0.15, "NOR with pd")
-sch.nmos("M_pbn1", "polb", "pol", "vss", 0.42, 0.15, "NOR with pd")
-sch.nmos("M_pbn2", "polb", "pd", "vss", 0.42, 0.15, "NOR with pd")
+# Cross-coupled, so that each phase rises only after the other has fallen and the
+# commutator never joins ip and in.
+sch.pmos("M_polp1", "polx", "pd", "vdd", 2.52, 0.15, "NOR3 with pd and polb")
+sch.pmos("M_polp2", "poly", "polb", "polx", 2.52, 0.15, "NOR3 with pd and polb")
+sch.pmos("M_polp3", "pol", "c3", "poly", 2.52, 0.15, "NOR3 with pd and polb")
+sch.nmos("M_poln1", "pol", "c3", "vss", 0.42, 0.15, "NOR3 with pd and polb")
+sch.nmos("M_poln2", "pol", "pd", "vss", 0.42, 0.15, "NOR3 with pd and polb")
+sch.nmos("M_poln3", "pol", "polb", "vss", 0.42, 0.15, "NOR3 with pd and polb")
+sch.pmos("M_pbp1", "polbx", "pd", "vdd", 2.52, 0.15, "NOR3 with pd and pol, both switch phases off in power-down")
+sch.pmos("M_pbp2", "polby", "pol", "polbx", 2.52, 0.15, "NOR3 with pd and pol")
+sch.pmos("M_pbp3", "polb", "c2", "polby", 2.52, 0.15, "NOR3 with pd and pol")
+sch.nmos("M_pbn1", "polb", "c2", "vss", 0.42, 0.15, "NOR3 with pd and pol")
+sch.nmos("M_pbn2", "polb", "pd", "vss", 0.42, 0.15, "NOR3 with pd and pol")
+sch.nmos("M_pbn3", "polb", "pol", "vss", 0.42, 0.15, "NOR3 with pd and pol")
 sch.wire_load("C_c1", "c1", "2f")
 sch.wire_load("C_c2", "c2", "2f")
 

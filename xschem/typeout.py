@@ -4,6 +4,8 @@ from pathlib import Path
 
 PDK = "sky130_fd_pr/"
 
+RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+
 # pin offsets of the kit symbols, rotation 0
 PINS = {
     "nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
@@ -30,9 +32,11 @@ class Schematic:
         self.items.append(("pfet", name, model, {"D": d, "G": g, "S": s, "B": b},
                            f"L={l} W={w} nf={nf} mult=1 model={model} spiceprefix=X", why))
 
-    def resistor(self, name, p, m, w, l, why):
-        self.items.append(("res", name, "res_high_po", {"P": p, "M": m, "B": "vss"},
-                           f"W={w} L={l} model=res_high_po spiceprefix=X mult=1", why))
+    # The kit's layout generators draw res_high_po only at these widths.
+    def resistor(self, name, p, m, w, l, why, body="vss"):
+        width = RESISTOR_WIDTHS[w]
+        self.items.append(("res", name, f"res_high_po_{width}", {"P": p, "M": m, "B": body},
+                           f"L={l} model=res_high_po_{width} spiceprefix=X mult=1", why))
 
     def mim(self, name, top, bottom, w, l, why):
         self.items.append(("cap", name, "cap_mim_m3_1", {"c0": top, "c1": bottom},

@@ -17,63 +17,69 @@ so the output releases within 2 us after a 20 dB drop.
 
 ## Results
 
-The figures below come from the run of `.ci/run` (which runs `signoff run
-signoff/eripa.toml`) on a clean clone of main on 2026-12-25, on the schematic netlists (xschem, junction areas
-set, estimated wire loads). None is from an extracted layout or from the model, neither
-of which exists yet. "Own" rows are the project's, taken from the architecture and its
+The figures below come from `signoff run signoff/eripa.toml` on 2026-12-25 (the same
+configuration that `.ci/run` runs), with eripa_hold and eripa_ctrl simulated from their
+extracted layouts and the OTA, rectifier and bias block from their schematics (xschem,
+junction areas set, estimated wire loads between blocks). None is from the model, which
+does not exist yet. "Own" rows are the project's, taken from the architecture and its
 design reviews.
 
 | Row | Limit | ss_1v62_m40C | tt_1v80_27C | ff_1v98_125C | Bench | Status |
 |---|---|---|---|---|---|---|
-| accuracy_typical | at most 5 % | | 2.16 % | | transfer | met |
-| accuracy | at most 10 % | 16.4 % | 2.16 % | 14.5 % | transfer | missed at ss and ff |
-| transfer_error | at most 4 % | 1.52 % | 1.59 % | 2.53 % | transfer | met |
-| ripple | at most 2 % | 0.16 % | 0.08 % | 0.66 % | ripple | met |
-| ripple_mismatch (10 seeds at tt) | at most 2 % | | 1.65 % worst | | ripple | met |
-| release | at most 2 us | 0.92 us | 0.84 us | 0.73 us | release | met |
-| supply_disturbance | at most 2 % | 3.58 % | 2.00 % | 3.30 % | supply | missed |
-| wakeup | at most 5 us | 1.36 us | 1.06 us | 0.67 us | wakeup | met |
-| pd_current | at most 3 uA | | | 0.855 uA | wakeup | met |
-| op_current | at most 400 uA | | 243.4 uA | | ripple | met |
-| hold_stability | at least 45 deg | 60.4 deg | 58.1 deg | 57.6 deg | holdloop | met |
+| accuracy_typical | at most 5 % | | 3.17 % | | transfer | met |
+| accuracy | at most 10 % | 6.97 % | 3.17 % | 9.71 % | transfer | met |
+| transfer_error | at most 4 % | 1.61 % | 0.91 % | 0.51 % | transfer | met |
+| ripple | at most 2 % | 0.33 % | 0.32 % | 0.30 % | ripple | met |
+| ripple_mismatch (10 seeds at tt) | at most 2 % | | 2.23 % worst | | ripple | missed |
+| release | at most 2 us | 1.02 us | 0.88 us | 0.76 us | release | met |
+| supply_disturbance | at most 2 % | 2.74 % | 2.03 % | 1.94 % | supply | missed at ss and tt |
+| wakeup | at most 5 us | 2.04 us | 1.25 us | 0.78 us | wakeup | met |
+| pd_current | at most 3 uA | | | 1.11 uA | wakeup | met |
+| op_current | at most 400 uA | | 296.3 uA | | ripple | met |
+| hold_stability | at least 45 deg | 52.7 deg | 50.4 deg | 51.1 deg | holdloop | met |
 | reference_startup | at most 2 us | 0.13 us | 0.12 us | 0.11 us | startup | met |
 | model_agreement | at most 5 % | | | | | not built |
-| release_stretch (stretch) | at most 1 us | 0.92 us | 0.84 us | 0.73 us | release | met |
-| ripple_stretch (stretch) | at most 0.7 % | 0.16 % | 0.08 % | 0.66 % | ripple | met |
-| carrier_loss (own) | at most 2 us | 1.24 us | 1.44 us | 0.65 us | carrier_loss | met |
-| control_lateness_min (own) | at least 0 deg | 28.4 deg | 21.4 deg | 19.6 deg | ctrl | met |
-| control_lateness_typical (own) | at most 30 deg | | 33.2 deg | | ctrl | missed |
-| control_lateness_max (own) | at most 45 deg | 37.9 deg | 33.2 deg | 30.4 deg | ctrl | met |
-| control_lateness_mismatch (own, 10 seeds) | at least 0 deg | | 20.5 deg worst | | ctrl | met |
-| hold_timing_margin (own) | at least 0 deg | −1.2 deg | 7.8 deg | −0.6 deg | timing | missed at ss and ff |
-| hold_timing_margin_max (own) | at most 90 deg | 23.2 deg | 16.5 deg | 103.0 deg | timing | missed at ff |
-| ota_gain (own) | 0.8786 to 0.9330 | 0.891 | 0.906 | 0.904 | ota | met |
-| hold_current_gain (own) | 0.97 to 1.03 | 0.917 | 0.983 | 1.030 | hold | missed at ss and ff |
-| hold_capture (own) | within 3 % | +3.3 % | +4.7 % | +8.9 % | hold | missed |
-| hold_headroom (own) | at least 0.35 V | 0.43 V | 0.76 V | 1.12 V | hold | met |
-| rect_halves (own) | at most 2 % | 0.22 % | 0.04 % | no value | rect | missed at ff |
-| rect_excursion, rect_excursion_in (own) | at most 100 mV | 108.3, 107.7 mV | 78.8, 78.0 mV | no value | rect | missed at ss and ff |
-| rect_lag (own) | at most 20 deg | 24.9 deg | 12.7 deg | no value | rect | missed at ss and ff |
-| rect_ires (own) | at most 0.1 uA | −0.030 uA | 0.078 uA | no value | rect | missed at ss and ff |
+| release_stretch (stretch) | at most 1 us | 1.02 us | 0.88 us | 0.76 us | release | missed at ss |
+| ripple_stretch (stretch) | at most 0.7 % | 0.33 % | 0.32 % | 0.30 % | ripple | met |
+| carrier_loss (own) | at most 2 us | 1.12 us | 1.02 us | 0.76 us | carrier_loss | met |
+| control_lateness_min, _max, _typical, _mismatch (own) | 0 to 45 deg, 30 at tt | no value | no value | no value | ctrl | no value (the extracted control paths oscillate with no carrier) |
+| hold_timing_margin (own) | at least 0 deg | 54.2 deg | 31.2 deg | 12.9 deg | timing | met |
+| hold_timing_margin_max (own) | at most 90 deg | 67.8 deg | 44.5 deg | 22.9 deg | timing | met |
+| ota_gain (own) | 0.8786 to 0.9330 | 0.889 | 0.904 | 0.903 | ota | met |
+| hold_current_gain (own) | 0.97 to 1.03 | 0.941 | 0.964 | 1.028 | hold | missed at ss and tt |
+| hold_capture (own) | within 3 % | +3.14 % | +4.55 % | +2.46 % | hold | missed at ss and tt |
+| hold_headroom (own) | at least 0.35 V | 0.42 V | 0.73 V | 1.08 V | hold | met |
+| rect_halves (own) | at most 2 % | 0.10 % | 0.02 % | 0.03 % | rect | met |
+| rect_excursion, rect_excursion_in (own) | at most 100 mV | 95.0, 95.1 mV | 53.3, 53.3 mV | 38.5, 38.6 mV | rect | met |
+| rect_lag (own) | at most 20 deg | 19.6 deg | 16.4 deg | 18.1 deg | rect | met |
+| rect_ires (own) | at most 0.1 uA | −0.009 uA | 0.065 uA | 0.293 uA | rect | missed at ff |
 
-At ff_1v98_125C the rect bench stops on a real fault (no irect peak at 30 mV, irect 30 nA
-in power-down), so its rows have no value there. The detector's output against the input
-amplitude (transfer bench, same run):
+The detector's output against the input amplitude (transfer bench, same run):
 
 | A (mV) | 30 | 84 | 138 | 192 | 246 | 300 |
 |---|---|---|---|---|---|---|
-| out at ss_1v62_m40C (mV) | 21.3 | 61.0 | 109.2 | 160.7 | 207.7 | 250.7 |
-| out at tt_1v80_27C (mV) | 31.9 | 78.1 | 131.5 | 187.4 | 243.9 | 298.4 |
-| out at ff_1v98_125C (mV) | 73.6 | 115.1 | 165.8 | 221.7 | 281.3 | 339.1 |
+| out at ss_1v62_m40C (mV) | 25.4 | 79.2 | 134.0 | 185.5 | 233.8 | 279.1 |
+| out at tt_1v80_27C (mV) | 33.4 | 88.6 | 145.7 | 201.5 | 255.2 | 306.0 |
+| out at ff_1v98_125C (mV) | 47.8 | 101.1 | 158.3 | 216.1 | 273.3 | 329.1 |
+
+The drawn blocks, from their own configurations (`signoff run signoff/eripa_hold.toml`
+and `signoff/eripa_ctrl.toml`, same day, extracted):
+
+| Block | Area | DRC | LVS | Own row | ss_1v62_m40C | tt_1v80_27C | ff_1v98_125C |
+|---|---|---|---|---|---|---|---|
+| eripa_hold | 33629 um2 (337 x 100 um) | pass | pass | capture_tenth, within 3 % | +7.13 % | +4.81 % | −2.63 % |
+| eripa_ctrl | 12098 um2 (370 x 33 um) | pass | pass | ctrl_lateness, at most 45 deg | 41.8 deg | 41.2 deg | 43.3 deg |
 
 Every row that is missed anywhere, and every part not built yet, is listed with its
 figure and reason in signoff/pending, which CI prints. The runs kept outside CI are
-recorded in doc/mismatch.rst (`make mismatch`) and doc/crossings.rst (`make crossings`).
+recorded in doc/mismatch.rst (`make mismatch`) and doc/crossings.rst (`make crossings`);
+both predate the changes of this round.
 
 ## Set-up
 
-The project needs xschem, ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with
-NumPy and pytest, and `signoff`, the project's sign-off command. Only a run of `signoff`
+The project needs xschem, ngspice, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3
+with NumPy and pytest, and `signoff`, the project's sign-off command. The layout plots
+need a Python with the klayout module (`$PYTHON_EXE`). Only a run of `signoff`
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 listed in signoff/pending.
 
@@ -85,8 +91,9 @@ Pass the tests:
 
     make test
 
-`make sim BENCH=ripple` runs one bench at tt_1v80_27C, `make signoff` runs the whole
-sign-off, and `.ci/run` is what CI runs. Two longer runs are kept outside CI: `make
+`make layout` draws eripa_hold and eripa_ctrl into build/gds/, `make sim BENCH=ripple`
+runs one bench at tt_1v80_27C, `make signoff` runs the whole sign-off (the drawn blocks'
+own configurations, then the detector), and `.ci/run` is what CI runs. Two longer runs are kept outside CI: `make
 mismatch` runs the ripple bench over 50 fixed seeds at tt_1v80_27C, and `make crossings`
 runs each block's shortest bench at the crossings of the specification's ranges
 (benches/crossings.toml adds those corners to the detector's configuration).
@@ -97,10 +104,11 @@ runs each block's shortest bench at the crossings of the specification's ranges
 |---|---|
 | xschem/ | the five leaf blocks; eripa_ota, eripa_rect, eripa_hold and eripa_ctrl are typed out by the script of the same name through typeout.py, eripa_bias.sch is hand-written |
 | netlist/eripa.spice | hand-written top level with wire loads between the blocks |
+| layout/ | Magic Tcl scripts that draw eripa_hold and eripa_ctrl with the kit's generators, and plot.py for their PNGs in doc/ |
 | benches/ | ngspice decks, one for each figure group |
 | eripa/measure.py | post-processing of the transfer and supply benches |
 | eripa/records.py | records of `make mismatch` and `make crossings` |
 | tests/faults/ | planted faults, patches that the sign-off applies to a copy |
-| signoff/ | sign-off configuration, locked limits, pending list |
+| signoff/ | sign-off configurations (the detector, and one for each drawn block with DRC, LVS and its own row), locked limits, pending list |
 | doc/design_review.rst | findings of the design review and what covers them |
 | doc/design_notes.rst | design failures met so far, with cause and fix |
