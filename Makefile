@@ -35,7 +35,7 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl
-	@rm -rf build/layout/$* && mkdir -p build/layout/$* build/gds
+	@rm -rf build/layout/$* $@ && mkdir -p build/layout/$* build/gds
 	cd build/layout/$* && GDS=$(CURDIR)/$@ magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	@test -s $@ || { echo "$< wrote no $@, see build/layout/$*/magic.log" >&2; exit 1; }
 
@@ -55,9 +55,13 @@ sim: netlist layout
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' own configurations first (DRC, LVS, their own row), then the detector.
+# Every configuration runs even when an earlier one fails; the target fails if any did.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/eripa_*.toml)) $(CONFIG)
+SIGNOFF_JOBS ?= $(shell nproc)
+
 signoff: netlist layout
-	for config in signoff/eripa_*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
-	signoff run $(CONFIG)
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 # RUNS KEPT OUTSIDE CI
 # Their records go to doc/, failures included.

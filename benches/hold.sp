@@ -5,20 +5,25 @@ ERIPA dual peak hold, capture of a clean rectified current
 vsup vdd 0 {vdd}
 vpd pd 0 pwl(0 {vdd} 0.3u {vdd} 0.305u 0)
 xbias pd nbias ncas pbias pcas ok vdd 0 eripa_bias
-xbiase pd nbiase ncase pbiase pcase oke vdd 0 eripa_bias
-xbiass pd nbiass ncass pbiass pcass oks vdd 0 eripa_bias
 xbiasab pd nbiasab ncasab pbiasab pcasab okab vdd 0 eripa_bias
 
 * CONTROL AND POLARITY
-* The main pair sees the control edges 15 degrees after the current's peaks, the
-* early and late pairs 5 and 35 degrees after.
+* One pair takes the three lateness values in turn, because a pair for each made the bench
+* take 13 min a corner on the extracted block. The control edges come 15 degrees after the
+* current's peaks until sw1, 5 degrees until sw2 and 35 degrees after that. sw1 and sw2 lie
+* half a period after a vc1 edge, where all three pulse pairs agree. Each lateness is read
+* over a 1 us window moved by a whole number of periods, at least 1.4 us after its change,
+* because at ss the held tenth settles with about 0.2 us.
 .param fc=6.78e6 tc={1/fc} late={15/360/6.78e6} early={5/360/6.78e6} slow={35/360/6.78e6}
-vvc1 vc1 0 pulse(0 {vdd} {0.75*tc+late} 1n 1n {tc/2-1n} {tc})
-vvc2 vc2 0 pulse({vdd} 0 {0.75*tc+late} 1n 1n {tc/2-1n} {tc})
+.param sw1={27.5*tc} sw2={44.5*tc}
+vvc1m vc1m 0 pulse(0 {vdd} {0.75*tc+late} 1n 1n {tc/2-1n} {tc})
+vvc2m vc2m 0 pulse({vdd} 0 {0.75*tc+late} 1n 1n {tc/2-1n} {tc})
 vvc1e vc1e 0 pulse(0 {vdd} {0.75*tc+early} 1n 1n {tc/2-1n} {tc})
 vvc2e vc2e 0 pulse({vdd} 0 {0.75*tc+early} 1n 1n {tc/2-1n} {tc})
 vvc1s vc1s 0 pulse(0 {vdd} {0.75*tc+slow} 1n 1n {tc/2-1n} {tc})
 vvc2s vc2s 0 pulse({vdd} 0 {0.75*tc+slow} 1n 1n {tc/2-1n} {tc})
+bvc1 vc1 0 v = time < sw1 ? v(vc1m) : (time < sw2 ? v(vc1e) : v(vc1s))
+bvc2 vc2 0 v = time < sw1 ? v(vc2m) : (time < sw2 ? v(vc2e) : v(vc2s))
 vpol pol 0 pulse(0 {vdd} 0 1n 1n {tc/2-1n} {tc})
 vlost lost 0 0
 
@@ -29,20 +34,6 @@ xfull xfull pol vc1 vc2 lost outfull pd ok nbias ncas pbias pcas vdd 0 eripa_hol
 xtenth xtenth pol vc1 vc2 lost outtenth pd ok nbias ncas pbias pcas vdd 0 eripa_hold
 cfull outfull 0 1p
 ctenth outtenth 0 1p
-
-bfulle vdd xfulle i = 0.03u + 7.6u*abs(sin(2*pi*fc*time))
-btenthe vdd xtenthe i = 0.03u + 0.76u*abs(sin(2*pi*fc*time))
-xfulle xfulle pol vc1e vc2e lost outfulle pd oke nbiase ncase pbiase pcase vdd 0 eripa_hold
-xtenthe xtenthe pol vc1e vc2e lost outtenthe pd oke nbiase ncase pbiase pcase vdd 0 eripa_hold
-cfulle outfulle 0 1p
-ctenthe outtenthe 0 1p
-
-bfulls vdd xfulls i = 0.03u + 7.6u*abs(sin(2*pi*fc*time))
-btenths vdd xtenths i = 0.03u + 0.76u*abs(sin(2*pi*fc*time))
-xfulls xfulls pol vc1s vc2s lost outfulls pd oks nbiass ncass pbiass pcass vdd 0 eripa_hold
-xtenths xtenths pol vc1s vc2s lost outtenths pd oks nbiass ncass pbiass pcass vdd 0 eripa_hold
-cfulls outfulls 0 1p
-ctenths outtenths 0 1p
 
 * HOLDER A AGAINST HOLDER B
 * A steady full-scale current is held by B (vc1 high from 1 us) and then by A (vc1 low
@@ -63,10 +54,14 @@ cab outab 0 1p
 vrl rlp 0 0.3
 xrl rlp 0 0 sky130_fd_pr__res_high_po_0p69 L=80.2 mult=1 m=1
 
+* SOLVER
+* KLU gives the default solver's figures to six digits here, in two thirds of the time.
+.option klu
+
 .control
 set num_threads=1
-save v(vdd) v(outfull) v(outtenth) v(outfulle) v(outtenthe) v(outfulls) v(outtenths) v(outab) v(xfull) v(xfull.t) v(ok) i(vsup) i(vrl)
-tran 0.2n 4u
+save v(vdd) v(outfull) v(outtenth) v(outab) v(xfull) v(xfull.t) v(ok) i(vsup) i(vrl)
+tran 0.2n 9.015u
 let fail = 0
 
 * SETTLED OUTPUTS
@@ -86,10 +81,14 @@ let isup = 1
 let irl = 1
 meas tran of avg v(outfull) from=3u to=4u
 meas tran ot avg v(outtenth) from=3u to=4u
-meas tran ofe avg v(outfulle) from=3u to=4u
-meas tran ote avg v(outtenthe) from=3u to=4u
-meas tran ofs avg v(outfulls) from=3u to=4u
-meas tran ots avg v(outtenths) from=3u to=4u
+let e1 = 3e-6 + 17/6.78e6
+let e2 = e1 + 1e-6
+let s1 = 3e-6 + 34/6.78e6
+let s2 = s1 + 1e-6
+meas tran ofe avg v(outfull) from=$&e1 to=$&e2
+meas tran ote avg v(outtenth) from=$&e1 to=$&e2
+meas tran ofs avg v(outfull) from=$&s1 to=$&s2
+meas tran ots avg v(outtenth) from=$&s1 to=$&s2
 meas tran oba avg v(outab) from=2.4u to=2.5u
 meas tran oab avg v(outab) from=3.9u to=4u
 meas tran xmax max v(xfull) from=3u to=4u

@@ -94,11 +94,9 @@ fixed sink, one nfet W 0.42 L 16, whose current at ff and −40 C (about 9 uA) e
 Iu there (7.2 uA). Fix: three such devices in series, under half of Iu at every corner
 by hand estimate (about 4.3 uA at ff −40 C, 1.1 uA at ss). Result (bias bench): bias_ok
 at vdd at ff_1v98_m40C, ss_1v62_m40C, tt_1v80_27C and ff_1v98_125C; the holdloop bench
-at ff_1v98_m40C then gives 57.9 degrees. The crossings record predates this fix; the
-ctrl, hold and rect benches at ff_1v98_m40C were run again after it and are listed in
-signoff/pending. The 50-seed ripple record (``make mismatch``: worst 1.51 %, mean 0.59 %,
-standard deviation 0.30 %) also predates it; bias_ok is already high at tt_1v80_27C, so
-the fix does not act there.
+at ff_1v98_m40C then gives 57.9 degrees. The crossings record of 2026-12-25
+(doc/crossings.rst) was made after it, with the drawn hold and control paths; every block
+gives its figures at every crossing there.
 
 Simulator set-up
 ----------------
@@ -597,6 +595,119 @@ and in; halves 4.4 % one sigma (rect bench). More drop or larger pfet units cost
 **Power-down current at ff.** The L 0.15 pfet of the local pd inverter leaked 0.37 uA at
 125 C. Fix: L 0.5. Result: ota_ipd_ua 0.263 at ff.
 
+**The OTA's pfet units set the ripple over mismatch.** ripple_mismatch read 2.23 % in
+sample 1 (signoff run of 2026-12-25, limit 2 %): the irect peaks alternated 9.45 and
+8.50 uA between the half-waves. A scratch rerun of that sample with the OTA's output offset
+cancelled by two ideal currents split the first harmonic of the ripple (1.107 % of the
+output) into the OTA's differential output offset (1.00 uA in that sample, 0.534 % or
+48 %), the rectifier's halves (about −0.05 %) and, as the remainder, the hold block and
+control timing (about 0.62 %). Inside the OTA, switching each group's mismatch off in turn
+over 60 seeds at tt showed that the lvt pfet load and output units carry about 0.33 of
+the 0.356 uA one-sigma offset between ip and in; the kit gives them 10.9 mV um of Vt
+spread against 3.4 for the nfet units. Fix: the load and output units are W 8 L 1 (twice
+the area) and their degeneration segments (R_load, R_mirror, R_pcl) L 50, about 0.15 V at
+tt against 0.127. The lower Vsg of the wider units pays for the extra drop, so the pair
+keeps its Vds at ss (0.132 V at full scale against 0.119). Result (scratch op over 60
+seeds at tt): 0.267 to 0.289 uA one sigma.
+
+**The larger units added lag at d.** With W 8 units alone the OTA's lag at 6.78 MHz was
+4.07 / 3.61 / 9.94 degrees at tt / ss / ff against 1.42 / 0.73 / 5.08, and rect_lag at ff
+has under 2 degrees to spare. Fix: two 128 fF MIMs in antiparallel between mirror_a and
+mirror_b (C_mirror_lead_a, C_mirror_lead_b), which bypass part of R_mirror above a few MHz
+for the differential signal only. A MIM from each mirror node to vdd gave the same lag but
+also raised the gain for the common-mode kick of a supply edge (supply bench 2.90 / 2.06 /
+1.95 % at ss / tt / ff against 2.74 / 2.03 / 1.94), and was withdrawn. The lead does not
+track the corners: it is strongest at ss (OTA lag −2.99 degrees) and weakest at ff (5.71).
+With the W 4 units and this lead alone the supply bench read 2.93 % at ss, with the W 8
+units alone 2.64 %, so the lead costs the supply row at ss. Ten variants are recorded
+with the change; the next step is a lead that acts as strongly at ff as at ss.
+
+Result of the change, before the supply edge changes below were merged (ripple bench with
+ten samples at tt): 0.978 % worst against 2.23 %. Part of that drop is new mismatch draws:
+the samples are drawn in netlist order, so every device added before a block redraws it,
+and the margin to 2 % is judged by the 50-seed record (doc/mismatch.rst). With the
+supply edge changes merged, the ten samples of the signoff run read 0.94 % worst, and
+the 50 seeds of ``make mismatch`` 1.894 % worst, 0.467 % mean and 0.316 % standard
+deviation (both runs of 2026-12-25), so the worst seed lies 4.5 standard deviations
+above the mean and 0.1 points under the limit.
+
+Supply disturbance
+------------------
+
+**Supply edges reached both OTA outputs as common mode.** With its outputs held at 0.76 V
+and the inputs at rest, the OTA put a 0.76 uA common-mode pulse on ip and in for every
+5 ns, 50 mV supply edge at tt (0.75 uA at ss, 0.99 uA at ff), and the commutated
+rectifier passes common mode to irect at full weight (OTA scratch with the outputs
+held). Cause: the load diode's gate d lags vdd by about 7 mV during the edge, because the
+diode has to charge the capacitance from d to ground, and the output mirror copies that
+current onto both outputs. Fix: a capacitance from each pair source to vdd. The source is
+held by its gate, so the edge draws about the same current out of the pair instead. It is
+the 40 fF estimate of the pair's well junction, now tied to vdd (the deep n-well under
+the pair must be tied to vdd), and an 80 fF MIM per side (C_shunt_a, C_shunt_b). C_lead
+goes from 72 to 32 fF, so that each source still sees 184 fF for the differential signal
+and Gm and its phase do not move (ota_gain unchanged to the printed digit, ota bench).
+Attempts (scratch deck with every block on the square, delays 0 / 30 ns, tt): no shunt
+2.33 / 2.27 %, 80 fF in all 1.61 / 1.16 %, 120 fF 1.18 / 0.97 %, 160 fF 1.16 / 1.35 %.
+
+**The rectifier's output mirror copied the same kind of edge onto irect.** With the bias
+block and the rectifier on the square and ±3 uA steady inputs, irect moved by ±0.46 uA at
+every edge at ss. Cause: the mirror's gate q lags vdd by 7.6 mV, because M_qd has to
+charge the ground capacitance at q and pcl. Fix: C_qka, a 10 fF MIM from the keep-alive
+cascode's source to vdd, so that the edge takes that charge out of the keep-alive. 40 fF
+and 20 fF put rect_lag at ss one step of the bench's time grid over its limit (20.04
+against 20 degrees). Result of both changes (supply bench on the schematic blocks before
+the hold and control paths were drawn): 1.64 / 3.31 / 1.29 % at tt / ss / ff, against 2.21 /
+3.49 / 3.30 %; with the drawn blocks 1.26 / 2.60 / 1.16 % (signoff sim of the supply bench).
+
+**At ss the row is set by the supply level, not by the edges.** The difference waveform
+at ss follows the supply level with the output filter's time constant, about +2.5 /
+−3.6 mV for ±25 mV, and the edge spikes are small next to it. 2 % at ss is 5.6 mV of out,
+so the sensitivity must fall from about 3.5 to 2.6 mV per 25 mV. A scratch deck of the
+detector at ss with one supply per block, each consumer with its own copy of eripa_bias
+on its own supply (with one shared bias block the shares do not add, because every
+consumer then sees pbias move against its own vdd), and a steady +25 mV on one block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block on vdd + 25 mV, ss
+     - Change of out
+   * - every block
+     - +3.51 mV
+   * - eripa_hold
+     - +1.71 mV
+   * - eripa_rect
+     - +1.11 mV
+   * - eripa_ota
+     - +0.46 mV
+   * - eripa_ctrl
+     - +0.14 mV
+
+The rectifier's share comes from its output mirror (M_qd, M_qo, W 2 L 1 lvt), which needs
+1.06 V of Vsg at 7 uA at ss and runs in triode with about 0.22 V of Vsd, so its copy ratio
+follows the output cascode's Vsd and with it vdd (0.74 % per 25 mV with irect at 1.2 V).
+Attempts on the row at ss (supply bench, worst of the seven delays):
+
+- A cascoded constant-gm core in the OTA (M_c1c on M_c1, M_c2c on M_c2, R_s 30 um): the
+  DIBL of the L 0.5 M_c2 had raised the core current 0.78 % per 25 mV at ss, 0.21 % with
+  the cascode. Row 2.58 % against 2.60 %, because the OTA holds only about 13 % of the level
+  error. Not kept: M_cp1 is left with 0.51 V at ss, and rect_lag at ss rose to 19.69
+  degrees.
+- The same and the rectifier's output mirror and pull units at W 3: 2.44 % at ss, but the
+  rest current at ff rose by 0.02 uA and accuracy at ff went from 9.70 to 10.30 % (at most
+  10). Taken back.
+- Other mirror sizings broke rect_lag at ss (20.5 to 27.5 degrees) or raised the rest
+  current.
+
+The design review of these changes (Y1) found that C_shunt overcompensates the OTA's own
+supply kick at tt and at cold corners and proposed removing it with C_lead back at 72 fF.
+In the detector that variant read 2.95 % at ss and 1.53 % at tt on the supply bench,
+against 2.96 and 1.23 % with C_shunt (signoff sim on a scratch copy, same day), so C_shunt
+stays; the OTA's supply transfer at 6.78 MHz is listed as open.
+
+The row at ss needs the hold block's and the rectifier's supply level sensitivity reduced
+at their output mirrors, with the rectifier's rest current at ff (rect_ires) held.
+
 Layout
 ------
 
@@ -616,10 +727,11 @@ because no top level is drawn yet.
      - Size, um
      - Matching
    * - eripa_ctrl
-     - 12098
-     - 370 x 33
+     - 14938
+     - 453 x 33
      - path A drawn as the mirror image of path B about the centre line, each in its own
-       p-tap ring; extracted node capacitances of the two paths agree to 0.01 fF
+       p-tap ring; extracted wiring capacitances of a1, o1, o2 and o3 agree between the
+       paths to 0.01 fF, of pc3 and n4 to 0.07 fF
    * - eripa_hold
      - 33629
      - 337 x 100
@@ -656,6 +768,65 @@ capacitance on irect makes the error larger, so the row is a matter of the loop'
 compensation at a tenth (RZ and CZ at X, RS and CL) sized with the extracted node
 capacitances (irect 57, t 85, ca and cb 103, od 69 fF), not of the layout alone.
 
+**The 30 mV point at ss fell with the faster control paths.** The transfer bench at ss
+read 25.4 mV out at 30 mV in with the first drawn control paths (signoff run of
+2026-12-25, edges up to 49.3 degrees late at ss), 18.4 mV with the control paths as
+redrawn above (42.4 degrees) and 15.3 mV with the OTA changes as well (signoff run of
+2026-12-25). In the hold bench at ss, T is still rising at about 1.5 mV/ns at a tenth of
+full scale when the track switch opens (below), so an earlier hold instant holds less. The
+rows pass (transfer_error 2.93 %, accuracy 5.47 % at ss, both taken against the 300 mV
+output), and the cause is the hold loop's speed at a tenth, which hold_capture and
+capture_tenth carry.
+
+**On the extracted hold block the track switch opens late.** The logic nets carry 70 to
+90 fF of extracted wiring each (q, qd, ta, tb and their complements, which run on tracks
+across the block), so the track switch opens 10.6 / 6.5 / 4.8 ns after the control edge
+at ss / tt / ff and IL_high starts 13.2 to 14.0 / 8.2 to 8.6 / 6.0 to 6.4 ns after it
+(scratch copy of the hold bench with q, ta, tb and ilh written), against 1.25 to 1.39 /
+0.9 / 0.70 to 0.76 ns on the schematic (above). The hold therefore comes 42 / 32 / 28
+degrees after the current's peak in the hold bench, not 15. At full scale the RZ–CZ branch
+at X still draws about 0.7 uA at the peak at ss (9 % of 7.63 uA) and 0.43 uA at ff, which
+never reaches M1A; at ff T rises another 2.5 mV after the peak and the hold keeps it. The
+capture at a tenth follows the absolute bias current: +3.14 / +4.55 / +2.46 % with the
+detector's bias block, +7.13 / +4.81 / −2.63 % with the block bench's ideal 5.5 uA.
+Attempts on scratch copies of the extracted netlist (hold bench gain and capture, block
+bench capture, holdloop margin, each at ss / tt / ff):
+
+- RZ 1.5 times longer, CZ 1.5 times smaller: 0.957 / 0.980 / 1.043, +4.62 / +5.11 /
+  +2.48 %, +10.15 / +5.53 / −4.34 %, 51.9 / 49.0 / 49.0 degrees.
+- RSA and RSB half as long: 0.964 / 0.992 / 1.055, +3.68 / +4.78 / +2.68 %, +8.86 /
+  +5.16 / −3.82 %.
+- The IL_high window taken from qd and qdb, after the non-overlap delay: 0.920 / 0.997 /
+  1.043, −4.49 / −4.59 / −4.61 %, −1.31 / −4.30 / −9.65 %.
+- IL_low of eight units: 0.934 / 0.963 / 1.017, +3.70 / +4.12 / +2.04 %, +7.44 / +4.39 /
+  −3.45 %, 58.6 / 58.4 / 58.3 degrees; sixteen units with RS halved: 0.932 / 0.963 /
+  0.999, +6.82 / +6.79 / +4.18 %.
+- Every logic gate at L 0.15 (a trend test, so that the switch opens sooner): 0.889 /
+  0.945 / 1.020, +6.68 / +5.25 / +2.90 %. Part of the gain comes from ca settling
+  within the late opening, so faster logic alone lowers it, most at ss.
+
+None narrows the spread between ss and ff (about 9 % in gain, 8 to 10 points in the block
+capture against the 6 points the row allows), and none was drawn. The next steps are
+IL_low and IL_high as a fixed ratio of the signal path's own current, a switch opening at
+a fixed fraction of the period on the drawn block, and an RZ–CZ branch that carries no
+current at the peak.
+
+**The hold bench took 13 minutes per corner on the extracted block.** It simulated seven
+extracted hold blocks and four references in one 4 us transient; the time points are set
+by the 0.2 ns step, but the cost of each point grew faster than the block count (0.39 ms
+of device load per iteration for the A/B block alone, 5.6 ms for all seven, ngspice
+rusage at tt). Fix: the main pair is read at 15, 5 and 35 degrees in turn. vc1 and vc2
+are B sources that pick among the three pulse pairs by time, each change half a period
+after a vc1 edge, where the three pairs agree. Each lateness is read over a 1 us window
+moved by a whole number of periods and at least 1.4 us after its change (the held tenth
+settles with about 0.2 us at ss), and KLU is the solver. The early and late pairs and
+their references are gone. Result (signoff sim on the same extracted netlist): 205 / 223
+/ 188 s at ss / tt / ff against 715 / 776 / 710 s. The figures that feed rows moved by at
+most 0.008 points (capture) and 0.0001 (gain), the size of the step error (0.1 ns step:
+0.963628 and 4.5457 % at tt against 0.963619 and 4.5489 %); the 5 and 35 degree figures
+at ss by +0.021 and +0.030 points, within the 0.02 points they wander from one window to
+the next in an 8 us run. A 0.5 ns step moved the capture by 0.05 points and was not used.
+
 **Resistors drawn bent.** The generator's snake of res_high_po extracts as one device
 whose length does not scale exactly with the leg length (nx 20 of 32.76 um gave 645.09
 against 655.3, 1.6 % short; 4 legs of 19.905 um gave 80.66 and of 19.85 um 79.97), so
@@ -669,16 +840,67 @@ plate open; the scripts place MIMs by that offset. ``n_guard 1`` on res_high_po_
 fails Magic's rpm.3 on its own, so RPF is drawn with ``guard 0`` inside the n-well of the
 neighbouring pfets, which ties its body to vdd (the extracted netlist shows it so).
 
-**The extracted control paths oscillate with no carrier (open).** With both drawn blocks
-in the detector, the ctrl bench gives no value at any corner (signoff run of
-2026-12-25): after the carrier stops, vc1 and vc2 keep toggling every 25 ns and lost
-never rises (scratch rerun of the ctrl bench at tt_1v80_27C with vc1, vc2 and lost
-written out). On the schematic the chain rested quietly at the same point. The DC-coupled
-chain rests at its trip with no carrier, so any coupling from a later stage back to an
-earlier one closes a loop, and the extracted wiring adds such coupling (a1 to o1 was
-7.6 fF before the tracks were reordered). With a carrier the paths work: the hold timing
-margin reads 54.2 / 31.2 / 12.9 degrees at ss / tt / ff in the same run. Not yet mended;
-hysteresis in stage 3 (design review, X2) is the first step.
+**The extracted control paths oscillated with no carrier.** With both drawn blocks in
+the detector the ctrl bench gave no value at any corner (signoff run of 2026-12-25):
+after the carrier stopped, vc1 and vc2 kept toggling every 25 ns and lost never rose. On
+the schematic the chain rested quietly. With no carrier the DC-coupled chain rests at its
+trip, so any coupling from a switching node back to a1, o1 or the loads' gate line pbf
+closes a loop. We found the loops by rerunning the ctrl bench on the extracted netlist
+with one group of extracted capacitors removed at a time:
+
+- At tt, 0.62 fF between the o1 and o3 tracks, which ran side by side for 11 um with no
+  track between. o3 is in phase with o1. Without that one capacitor lost rose 0.33 us
+  after the last peak; without the 17 fF between pbf and pcas it did not. Fix: the stage
+  loads are drawn between stages 1 and 2, so that the o1 track ends at the stage 2 gate
+  before any o3 stub.
+- At ff_1v98_m40C (a crossings corner) the loop ran through pbf, which reaches o2
+  through the stage 2 load at the full stage gain (1 mV on pbf moves o2 by about 50 mV).
+  The edges reached pbf through pdi and pdb (weakly driven, kicked 170 mV p-p by vc1
+  three tracks away), through pcas, vc1 and the stage outputs, and as pbias kicks from
+  the stage 3 devices (16 to 19 mV p-p) through RPF. Removing any one of these couplings
+  did not stop it, removing five together did. A new track order puts pbf and pbias
+  between vdd tracks (two vdd shields, tied to vdd by m4 jumpers), all switching tracks
+  above them and vc1 on top. That cut pbf's couplings, but pbf still moved 1.5 mV p-p
+  and the paths kept oscillating. Capacitance added on pbf in the extracted netlist:
+  0.25 and 0.5 pF more still oscillated, 1.06 pF more was quiet. With 2 pF drawn (three
+  units over the timers) the paths relaxed every 1.8 periods, because the drops from
+  those units to pbf crossed the timer tracks (2 fF of switching nodes on pbf). Fix: pbf
+  carries 3 pF, CPF and five 16 x 16 units of CPFB beyond the left end of the block with
+  their vdd plate below, where only quiet tracks lie under pbf, and RPF is 100 kOhm, so
+  the filter's time constant stays 0.3 us. With 200 kOhm (0.6 us) wake-up at ss took
+  3.0 us, and the ripple, timing and supply benches at ss, which start their windows
+  earlier, read the output still settling (ripple 2.53 %, supply 5.0 %, a timing edge
+  missing; signoff run of 2026-12-25 on that version).
+
+Result (ctrl bench on the extracted block, the rest schematic, runs of the configuration
+as committed): lost rises 0.49 / 0.33 / 0.27 us after the last peak at ss / tt / ff, and
+0.46 us at ff_1v98_m40C, 0.30 at ff_1v62_125C and 0.25 at ss_1v62_125C. In the extracted
+netlist at ff_1v98_m40C o2 settles to 42 mV p-p within two periods of the carrier's end
+with 100 kOhm and 3 pF. Over the ten mismatch samples at tt the earliest edge is 22.8
+degrees and every sample gives its figures (signoff run of 2026-12-25). Wake-up takes
+1.25 / 2.32 / 0.88 us at tt / ss / ff in the same run. The block grew to 14938 um2.
+
+With no carrier a supply edge still flips the chain: on the 50 mV, 1 MHz supply square
+each edge gives one pulse on vc1 and vc2 and pulls lost low, at tt, ss, ff and at
+ff_1v98_m40C and ff_1v62_125C (scratch deck of the ctrl bench with the carrier off after
+ten periods). The design review's X2 stays open.
+
+**Lateness on the drawn control paths.** Extraction added about 15 degrees to the latest
+edge at ss (31.7 degrees on the schematic without wire loads, 47.9 extracted, ctrl bench
+at ss_1v62_m40C). Rerunning with the extracted capacitance of one node removed: o2's
+wiring (6.5 fF) cost about 7 degrees, o3's (8.6 fF) 3 to 7 and o1's (9.3 fF) 2. o2 alone
+has only about 2.6 fF of device capacitance, so its wiring set the stage 2 pole (15.6 MHz
+extracted against 51 MHz on the schematic, from an .ac run of the ctrl bench circuit at
+tt). At ss the unit current is 0.66 times its tt value (ctrl_i_ua 19.4 against 29.6 uA),
+and the stage outputs slew on it. Attempts (ctrl bench at ss, latest edge): loads between
+the stages as above (47.9); a wider spacing around o2 and o1 (47.9); the o3 devices of
+stage 3 first, so that o3 is 18 um long (47.4); gate bars of MN2 and MN3 shortened from
+2.0 to 0.6 um (47.1); o3 as the inner terminal of MN3, which took the o2 to o3
+capacitance from 0.36 to 0.08 fF (46.9); o2 on an m3 strap over its devices, below the
+tracks, 3.9 fF (45.3); o3 on a second strap, 4.6 fF (42.3). With the pbf filter above:
+42.4 at ss, 37.7 at tt and 33.6 at ff. o1 on a strap as well (5.9 fF) gave 40.4 at tt,
+because its coupling to o2 rose from 0.28 to 0.73 fF, and was taken back. The bound of 45
+degrees is met; the typical bound of 30 degrees at tt is not.
 
 **The planted hold fault moved to the layout.** The slip on RZ (a tenth of its length)
 was a patch to the schematic script, which no bench simulates once the block is drawn, so

@@ -405,3 +405,85 @@ place of the hold input. Those stand-ins limit the figures below.
      - Every detector and block bench simulates the extracted eripa_ctrl (layout key in
        signoff/eripa.toml); the schematic is only the LVS reference.
      - every detector row; eripa_ctrl's own row
+
+Review of the OTA's supply-edge and offset changes
+--------------------------------------------------
+
+Three changes went into the OTA and one into the rectifier after simulation: the supply
+edge compensation (C_shunt from each pair source to vdd, the pair's well junction tied to
+vdd, C_lead from 72 to 32 fF), the wider pfet load and output units with their longer
+degeneration and the antiparallel lead C_mirror_lead between the output degeneration
+nodes, and C_qka in the rectifier (design notes, supply disturbance and OTA). A reviewer
+who saw only the specification and the changed OTA and rectifier ran the OTA alone with
+its outputs held at 0.8 V, at tt and six crossings, against the previous OTA rebuilt from
+the change; the rectifier change was read only. The detector was not run in this review,
+so its supply figures are the OTA's output current on a 50 mV, 5 ns edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - C_shunt overcompensates the supply edge at tt and at cold corners: the MIM's current
+       reaches the outputs after the 5 ns ramp and forms a second lobe of the other sign.
+       Over both edges, ss 1.62 V −40 C gives 1379 nA p-p with the MIM and 985 nA with
+       C_shunt removed and C_lead back at 72 fF (1604 nA for the previous OTA). The vdd to
+       common-mode output transfer at 6.78 MHz is 3.29 against 0.96 uA/V at tt without the
+       MIM, and the synchronous rectifier beside the detector ripples vdd at that frequency.
+     - serious
+     - Remove C_shunt and restore C_lead to 6 x 6 um; any later cancelling element of the
+       same kind as the capacitance it cancels, sized at both temperature ends.
+     - supply_disturbance in the detector: 2.96 / 1.23 / 1.22 % at ss / tt / ff with
+       C_shunt (signoff run of 2026-12-25), 2.95 / 1.53 % at ss / tt with the proposed
+       variant (supply bench, scratch copy), so C_shunt was kept; no row covers supply
+       ripple at 6.78 MHz (pending ota_supply_cm)
+   * - Y2
+     - The cancellation rests on a fixed 40 fF estimate of the p-well to deep n-well
+       junction; the kit's pw2dn model gives about twice that for the reviewer's estimated
+       outline, ±21 % over ss and ff and with bias. The OTA is not drawn, so extraction
+       will not correct it.
+     - minor
+     - The kit's pw2dn diode with the drawn outline in place of the capacitor.
+     - open with the OTA layout (pending layout)
+   * - Y3
+     - C_mirror_lead raises the differential peak (1.92 against 1.41 at tt) and widens the
+       6.78 MHz spread over the corners (gain 1.8 against 0.8 %, phase 5.6 against 3.4
+       degrees); no ringing. The largest lead is +1.5 degrees at ff and −40 C.
+     - minor
+     - Keep while the corner rows pass.
+     - transfer_error, accuracy and ripple at every corner (met in the signoff run of
+       2026-12-25)
+   * - Y4
+     - The load cascode M_lcas is in triode at hot corners (Vsd 87 mV at rest at ff
+       1.62 V 125 C, 115 mV before); the mirror ratio holds at DC.
+     - note
+     - None.
+     - transfer_error at ff
+   * - Y5
+     - The differential offset falls by 25 % (254 against 338 nA one sigma over 200 seeds),
+       3.1 % of the per-side peak current at 300 mV.
+     - note
+     - More pfet area gives diminishing returns.
+     - ripple_mismatch and the 50-seed record (doc/mismatch.rst)
+   * - Y6
+     - The OTA's power-down current rises 18 % at ff 1.98 V 125 C (308 against 262 nA).
+     - note
+     - None.
+     - pd_current
+   * - Y7
+     - C_qka is 11.5 fF in the kit model, and the timing mismatch of Y1 may apply to it.
+     - note
+     - Measure irect on a supply edge with and without it.
+     - supply_disturbance
+   * - Y8
+     - C_lead as one MIM puts its bottom plate on sb only; the deep n-well tie is not in
+       the netlist; the drawn MIM area grows by about 187 um2.
+     - note
+     - C_lead as an antiparallel pair when the OTA is drawn, the tie and area in the
+       layout plan.
+     - open with the OTA layout (pending layout)

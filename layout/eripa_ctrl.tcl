@@ -34,14 +34,23 @@ proc mcon {x y} {
 # share a track height, and every stub widens its net's track to reach it.
 # The stage outputs take the lowest tracks with vss or a free track between them,
 # because their load sets the stage poles (o2 most, as stage 2 has the highest gain)
-# and a coupling between two stages is multiplied by the gain of the second.
+# and a coupling between two stages is multiplied by the gain of the second. o2 runs
+# on m3 over the devices, below the tracks, which took its wiring from 6.1 to 3.7 fF.
+# With no carrier the chain rests at its trip, so a switching track near a1, o1 or pbf
+# closes a loop: 0.6 fF from o3 to o1 and 1.4 fF from vc1 to a1 kept both paths
+# oscillating, and so did edges on pbf, which reach o2 through the stage 2 load at the
+# full stage gain, or through RPF from pbias. pbf and pbias lie between vdd tracks,
+# below every switching track but the stage outputs. pcas, which the stage 3 cascodes
+# kick, and pdi and pdb, which a vc edge kicks through their weak drivers, lie with the
+# switching tracks, and vc1, which crosses the block to the timers, takes the top one.
+# Tracks two apart with nothing between still couple about 0.05 fF per um.
 set pitch 0.7
 set base 17.3
 set top 15.0
 set slots {
-    o2_a 0 o2_b 0 x8 0 vss 1 o1_a 2 o1_b 2 nb 2 ncas 2 ta 3 pd 3 o3_a 4 o3_b 4 ea 4 tb 5
-    a1_a 6 a1_b 6 na 6 eb 7 pdi 8 pbf 9 pcas 10 pc3_a 11 pc3_b 11 lost 11 pbias 12
-    n4_a 13 n4_b 13 nbias 13 pdb 14 vc1 15 vc2 16 vc1h 16 vdd 17 y8 18 inp 19 inn 20
+    o2_a -4.7 o2_b -4.7 x8 0 vss 1 o1_a 2 o1_b 2 nb 2 ncas 2 ta 3 pd 3 o3_a -6.86 o3_b -6.86 ea 4 tb 5
+    a1_a 6 a1_b 6 na 6 eb 7 pbf 9 vdd 10 pbias 11 nbias 11 pcas 13 pdi 14 pdb 15
+    pc3_a 16 pc3_b 16 lost 16 n4_a 17 n4_b 17 vc2 18 vc1h 18 y8 19 inp 19 vc1 20 inn 21
 }
 set reach [dict create]
 proc tracky {net} {
@@ -62,8 +71,17 @@ proc widen {net x} {
 proc stub {net x y} {
     set ty [tracky $net]
     via1 $x $y
-    rect metal2 [expr {$x-0.1}] $y [expr {$x+0.1}] $ty
-    via2 $x $ty
+    if {abs($ty - $y) < 0.6} {
+        # too short for an m2 stub between the via pads: via2 0.6 um past the track
+        # and an m3 jog back to it
+        set vy [expr {$ty < $y ? $y - 0.6 : $y + 0.6}]
+        rect metal2 [expr {$x-0.1}] $y [expr {$x+0.1}] $vy
+        via2 $x $vy
+        rect metal3 [expr {$x-0.17}] $vy [expr {$x+0.17}] $ty
+    } else {
+        rect metal2 [expr {$x-0.1}] $y [expr {$x+0.1}] $ty
+        via2 $x $ty
+    }
     widen $net $x
 }
 # m4 drop from a capacitor plate at (x, y) down to the net's track
@@ -72,6 +90,19 @@ proc drop {net x y} {
     rect metal4 [expr {$x-0.165}] $ty [expr {$x+0.165}] $y
     via3 $x $ty
     widen $net $x
+}
+# m3 shield at a slot of its own, tied to its net's track by m4 jumpers at xs, which
+# must miss every capacitor drop
+proc shield {net slot x1 x2 xs} {
+    global base pitch
+    set y [expr {$base + $slot * $pitch}]
+    rect metal3 $x1 [expr {$y-0.17}] $x2 [expr {$y+0.17}]
+    set ty [tracky $net]
+    foreach x $xs {
+        via3 $x $y
+        via3 $x $ty
+        rect metal4 [expr {$x-0.165}] [expr {min($y,$ty)}] [expr {$x+0.165}] [expr {max($y,$ty)}]
+    }
 }
 proc pin {name layer x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
@@ -255,29 +286,32 @@ proc path {tag side vc input} {
     set cursor [expr {$side * max(abs($cursor) + 1.2, 10.4)}]
     res RF$n 13.65 48 $a1 $o1 vss $side
     fet MN1$n $nfet 1 1 $o1 $a1 vss vss $side 2.0 2
-    fet MN2$n $nfet 1 1 $o2 $o1 vss vss $side 2.0 2
-    fet MNL$n $nfet 0.42 0.15 $o2 pdi vss vss $side
-    fet MN3$n $nfet 0.42 0.35 $o3 $o2 vss vss $side 2.0
 
-    # stage loads, stage 2 first so that o2 stays short
+    # Stage loads between stages 1 and 2, so that o1 ends at the stage 2 gate before any
+    # o3 stub and o2 stays short. o3 is in phase with o1, and 0.6 fF between their tracks
+    # kept both paths oscillating with no carrier.
     set cursor [expr {$cursor + $side*1.2}]
     set from $cursor
-    fet ML2${n}1 $lvt 2 1 $o2 pbf vdd vdd $side 0.6 2
     fet ML1${n}1 $lvt 2 1 $o1 pbf vdd vdd $side 0.6 2
+    fet ML2${n}1 $lvt 2 1 $o2 pbf vdd vdd $side 0.6 2
     well $from $cursor
     set cursor [expr {$cursor + $side*1.2}]
 
+    fet MN2$n $nfet 1 1 $o2 $o1 vss vss $side 0.6 2
+    fet MNL$n $nfet 0.42 0.15 $o2 pdi vss vss $side
+    # o3 as the inner terminal of MN3, so that a vss stub and not o3 lies beside its gate stub
+    fet MN3$n $nfet 0.42 0.35 vss $o2 $o3 vss $side 0.6
     fet MN4$n $nfet 0.84 0.15 $vc $o3 vss vss $side
     fet MN5$n $nfet 0.42 0.15 $vc pdi vss vss $side
 
-    # cascoded load of stage 3 and NOR pull-up
+    # cascoded load of stage 3 and NOR pull-up, the o3 devices first so that o3 stays short
     set cursor [expr {$cursor + $side*1.2}]
     set from $cursor
-    fet ML3${n}1 $lvt 4 1 $pc3 pbias vdd vdd $side
-    fet MC3$n $lvt 2 1 $o3 pcas $pc3 vdd $side 0.6 2
     fet MPH$n $pfet 0.42 0.15 $o3 pdb vdd vdd $side
-    fet MP5$n $pfet 1.68 0.15 $n4 pdi vdd vdd $side
+    fet MC3$n $lvt 2 1 $o3 pcas $pc3 vdd $side 0.6 2
     fet MP4$n $pfet 1.68 0.15 $vc $o3 $n4 vdd $side
+    fet MP5$n $pfet 1.68 0.15 $n4 pdi vdd vdd $side
+    fet ML3${n}1 $lvt 4 1 $pc3 pbias vdd vdd $side
     well $from $cursor
     set cursor [expr {$cursor + $side*1.0}]
     return [list $start $cursor]
@@ -300,11 +334,12 @@ fet MPD1N $nfet 0.42 0.15 pdb pd vss vss -1
 set cursor [expr {$cursor - 1.2}]
 set from $cursor
 fet MPF $pfet 0.42 0.5 pbf pdb vdd vdd -1
-res RPF 11.82 48 pbias pbf well -1
+res RPF 11.82 8 pbias pbf well -1
 fet MPD2P $pfet 0.84 0.15 pdi pdb vdd vdd -1
 fet MPD1P $pfet 0.42 0.5 pdb pd vdd vdd -1
 well $from $cursor
-set left [expr {$cursor - 0.5}]
+# CPF and CPB sit over this group, so it spans at least their 38 um
+set left [expr {min($cursor - 0.5, $outer_a - 40.0)}]
 
 # carrier-loss timer and lost gate, right of path B
 set cursor [expr {$outer_b + 1.0}]
@@ -351,6 +386,12 @@ mim CPF 16 16 vdd pbf [expr {$left + 9.5}] $capy
 mim CPB 15 15 vdd pbias [expr {$left + 28.0}] $capy
 mim CTA 6.24 6.24 ta vss [expr {$outer_b + 6.0}] $capy
 mim CTB 6.24 6.24 tb vss [expr {$outer_b + 16.0}] $capy
+# The rest of the pbf filter beyond the left end, where only quiet tracks lie below
+# pbf. Over the timers the drops to pbf crossed their tracks, and those 2 fF of switching
+# nodes kept pbf moving.
+foreach n {1 2 3 4 5} {
+    mim CPFB$n 16 16 pbf vdd [expr {$left - 12.0 - 20.0 * ($n - 1)}] $capy
+}
 
 # TRACKS AND PINS
 # ncas has no device here, only its pin
@@ -374,6 +415,11 @@ foreach net [dict keys $reach] {
     if {[lsearch $ports $net] >= 0} {
         pin $net metal3 $lo [expr {$y-0.15}] [expr {$lo+0.3}] [expr {$y+0.15}]
     }
+}
+# vdd shields below pbf and above pbias, over the length of their tracks
+foreach {net slot} {pbf 8 pbias 12} {
+    lassign [dict get $reach $net] lo hi
+    shield vdd $slot [expr {$lo - 0.3}] [expr {$hi + 0.3}] {-40.0 40.0}
 }
 select clear
 

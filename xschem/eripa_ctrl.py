@@ -21,13 +21,17 @@ sch.mim("CPB", "vdd", "pbias", 15, 15, "0.45 pF, holds pbias to vdd against load
 # Stages 1 and 2 take their loads from pbf, a 0.3 us copy of pbias. With no carrier
 # the DC-coupled chain rests at its trip, and at ff -40 C the kicks that the switching
 # stages put on the shared bias lines came back through these loads and kept both paths
-# oscillating near 30 MHz.
+# oscillating near 30 MHz. On the drawn block 0.5 pF on pbf was not enough: the wiring
+# couples every vc edge onto pbf, and 1 mV there moves o2 by about 50 mV. With 3 pF the
+# paths are quiet at ff -40 C on the extracted block; 2 pF still pulsed there. A longer
+# time constant slowed wake-up at ss past the ripple and timing benches' settling.
 sch.section("FILTERED LOAD LINE")
 # RPF is drawn over an n-well at vdd, so that its body capacitance holds pbf to vdd
 # and not to ground; with the body at vss a supply edge moved the 30 mV edges twice as far.
-sch.resistor("RPF", "pbias", "pbf", 0.35, 567.38, "600 kOhm, with CPF 0.3 us, carries no DC current, body at vdd",
+sch.resistor("RPF", "pbias", "pbf", 0.35, 91.31, "100 kOhm, with CPF and CPFB 0.3 us, carries no DC current, body at vdd",
              body="vdd")
 sch.mim("CPF", "vdd", "pbf", 16, 16, "0.5 pF to vdd, pbf follows a supply edge")
+sch.mim("CPFB", "pbf", "vdd", 35.78, 35.78, "2.5 pF more, drawn as five 16 x 16 units with the vdd plate below")
 sch.pmos("MPF", "pbf", "pdb", "vdd", 0.42, 0.5, "pbf to vdd in pd, L 0.5 because it is off at 125 C")
 
 

@@ -12,31 +12,33 @@ CORE_RATIO = 4
 RS_LENGTH = 35.46          # R_s, res_high_po_0p69
 RDEG_LENGTH = 69.66        # R_deg, res_high_po_0p69
 NFET = (8, 2)              # tail, sink and line units, W and L
-PFET = (4, 1)              # load and output units, lvt
+PFET = (8, 1)              # load and output units, lvt
 CASCODE = (8, 1)           # pfet cascodes, lvt
-SEGMENT = (1.41, 41.1)     # degeneration segment, res_high_po_1p41
+SEGMENT = (1.41, 41.1)     # nfet degeneration segment, res_high_po_1p41
+PSEGMENT = (1.41, 50)      # pfet degeneration segment, res_high_po_1p41
 PLINE_DIODE = (1, 1)       # pfet cascode line, lvt
 NLINE_DIODE = (0.42, 1.1)  # nfet cascode line, standard Vt
-LEAD_SIDE = 6              # MIM across R_deg
+LEAD_SIDE = 4              # MIM across R_deg
+SHUNT_SIDE = 6.3           # MIM from each pair source to vdd
+MIRROR_LEAD_SIDE = 8       # MIMs between the output degeneration nodes
 
 sch = Schematic(["inp", "inn", "ip", "in", "pd", "nbias", "ncas", "pbias", "pcas", "vdd", "vss"])
 nw, nl = NFET
 pw, pl = PFET
 cw, cl = CASCODE
-sw, sl = SEGMENT
 
 
-def parallel(name, top, bottom, why):
+def parallel(name, top, bottom, why, segment=SEGMENT):
     """Degeneration of a group of eight units, two segments side by side."""
     for index in range(2):
-        sch.resistor(f"{name}{index}", top, bottom, sw, sl, why)
+        sch.resistor(f"{name}{index}", top, bottom, *segment, why)
 
 
-def series(name, top, bottom, why):
+def series(name, top, bottom, why, segment=SEGMENT):
     """Degeneration of two units, two segments in a row."""
     middle = f"{name.lower()}_middle"
-    sch.resistor(f"{name}0", top, middle, sw, sl, why)
-    sch.resistor(f"{name}1", middle, bottom, sw, sl, why)
+    sch.resistor(f"{name}0", top, middle, *segment, why)
+    sch.resistor(f"{name}1", middle, bottom, *segment, why)
 
 
 # POWER-DOWN BUFFER
@@ -82,7 +84,7 @@ sch.section("CASCODE LINES")
 for index in range(2):
     sch.nmos(f"M_pls{index}", "pcl", "ntd", "pcl_sink", nw, nl, "tail line copy, one core current")
 series("R_pls", "pcl_sink", "vss", "as the tail line")
-series("R_pcl", "vdd", "pcl_source", "same drop as the load units")
+series("R_pcl", "vdd", "pcl_source", "same drop as the load units", PSEGMENT)
 sch.pmos("M_pcl", "pcl", "pcl", "pcl_source", *PLINE_DIODE, "dense diode, leaves about 0.28 V on the load units at tt", lvt=True)
 sch.pmos("M_pcloff", "pcl", "pdb", "vdd", 0.42, 0.15, "off switch")
 series("R_ncl", "ncl_source", "vss", "same drop as the nfet units")
@@ -90,12 +92,22 @@ sch.nmos("M_ncl", "ncl", "ncl", "ncl_source", *NLINE_DIODE, "dense standard-Vt d
 sch.nmos("M_ncloff", "ncl", "pd", "vss", 0.42, 0.15, "off switch")
 
 # SIDES
-# Every unit group sits on about 0.12 V of res_high_po at tt, which divides the output
-# offset from the units' mismatch by about two. More drop costs the pair its Vds at ss.
-# The sinks copy the tail line, so each output's offset is a ratio of like groups.
+# Every unit group stands on res_high_po, about 0.12 V at tt for the nfet groups and
+# 0.15 V for the pfet groups, which divides the output offset from the units' mismatch by
+# two to three. The lvt pfet units set most of that offset (10.9 mV um of Vt spread
+# against 3.4 for the nfet units), so they get the area. More drop costs the pair its Vds
+# at ss. The sinks copy the tail line, so each output's offset is a ratio of like groups.
+# C_mirror_lead_a and _b sit in antiparallel between the two output degeneration nodes.
+# They give the output units more gm above a few MHz for the differential signal, which
+# takes back the lag that the larger gates add at d. A supply edge moves both nodes
+# together, so the common-mode kick that the commutated rectifier passes gets no such
+# gain, as it would with a MIM from each node to vdd. The lead is an absolute time
+# constant: on the ota bench the outputs lead the input by 3.1 degrees at ss and lag it by
+# 5.7 at ff.
 for side, inp, out in (("a", "inp", "ip"), ("b", "inn", "in")):
     d, sr = f"d{side}", f"s{side}"
     tail, load, mirror, sink = (f"{group}_{side}" for group in ("tail", "load", "mirror", "sink"))
+    other_mirror = "mirror_b" if side == "a" else "mirror_a"
     sch.section(f"SIDE {side.upper()}")
     sch.nmos(f"M_pair_{side}", d, inp, sr, CORE_WIDTH * 8, 0.5,
              "eight core units at the core's density. Isolated p-well on deep n-well, body on source so the source follows the gate fully",
@@ -103,11 +115,13 @@ for side, inp, out in (("a", "inp", "ip"), ("b", "inn", "in")):
     for index in range(8):
         sch.nmos(f"M_tail_{side}{index}", sr, "ntd", tail, nw, nl, "tail unit, core current, no cascode for the pair's swing at ss")
     parallel(f"R_tail_{side}", tail, "vss", "tail degeneration")
-    parallel(f"R_load_{side}", "vdd", load, "load degeneration")
+    parallel(f"R_load_{side}", "vdd", load, "load degeneration", PSEGMENT)
     for index in range(8):
-        sch.pmos(f"M_load_{side}{index}", f"x{side}", d, load, pw, pl, "load unit, W 4 L 1, small so the mirror pole stays high", lvt=True)
+        sch.pmos(f"M_load_{side}{index}", f"x{side}", d, load, pw, pl, "load unit, W 8 L 1, area for the output offset, lvt for the pair's Vds at ss", lvt=True)
         sch.pmos(f"M_lcas_{side}{index}", d, "pcl", f"x{side}", cw, cl, "load cascode", lvt=True)
-    parallel(f"R_mirror_{side}", "vdd", mirror, "output degeneration")
+    parallel(f"R_mirror_{side}", "vdd", mirror, "output degeneration, as the load", PSEGMENT)
+    sch.mim(f"C_mirror_lead_{side}", mirror, other_mirror, MIRROR_LEAD_SIDE, MIRROR_LEAD_SIDE,
+            f"{2 * MIRROR_LEAD_SIDE ** 2} fF, differential lead for the pole at d, one of an antiparallel pair")
     for index in range(8):
         sch.pmos(f"M_mir_{side}{index}", f"y{side}", d, mirror, pw, pl, "output mirror unit, B = 1", lvt=True)
         sch.pmos(f"M_mcas_{side}{index}", out, "pcl", f"y{side}", cw, cl, "output cascode, same density as the load cascode", lvt=True)
@@ -117,14 +131,27 @@ for side, inp, out in (("a", "inp", "ip"), ("b", "inn", "in")):
     parallel(f"R_sink_{side}", sink, "vss", "sink degeneration")
     sch.pmos(f"M_off_{side}", d, "pdb", "vdd", 1, 0.15, "load off in power-down")
     sch.wire_load(f"C_{d}", d, "20f")
-    sch.wire_load(f"C_{sr}", sr, "40f")
     sch.wire_load(f"C_{out}", out, "5f")
+
+    # SUPPLY EDGE COMPENSATION
+    # On a supply edge the load diode has to charge the ground capacitance at d, and the
+    # output mirror copies that current onto both outputs as common mode, which the
+    # commutated rectifier passes to irect. The pair's source is held by its gate, so a
+    # capacitance from the source to vdd takes about the same current out of the pair
+    # instead. The deep n-well under the pair must be tied to vdd, because its junction
+    # is part of that capacitance.
+    sch.items.append(("capa", f"C_{sr}", None, {"p": sr, "m": "vdd"}, "value=40f",
+                      "p-well to deep n-well junction, estimate"))
+    sch.mim(f"C_shunt_{side}", sr, "vdd", SHUNT_SIDE, SHUNT_SIDE,
+            "80 fF, bottom plate on vdd")
 
 # DEGENERATION
 # C_lead puts a zero at about 60 MHz into Gm, which cancels most of the load mirror's
-# lag at 6.78 MHz and raises |Gm| there by about 0.5 %.
+# lag at 6.78 MHz and raises |Gm| there by about 0.5 %. For the differential signal each
+# source sees C_sa, C_shunt and twice C_lead, 184 fF in all. Keep that sum when C_shunt
+# changes.
 sch.section("DEGENERATION")
 sch.resistor("R_deg", "sb", "sa", 0.69, RDEG_LENGTH, "B*Gm = 25 uS at tt with the pair's 2/gm")
-sch.mim("C_lead", "sa", "sb", LEAD_SIDE, LEAD_SIDE, "72 fF, phase lead for the load mirror pole")
+sch.mim("C_lead", "sa", "sb", LEAD_SIDE, LEAD_SIDE, "32 fF, phase lead for the load mirror pole with C_shunt")
 
 sch.write(Path(__file__).with_suffix(".sch"), "eripa_ota.py")

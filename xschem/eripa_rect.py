@@ -79,6 +79,11 @@ sch.nmos("M_qzoff", "qz", "pd", "vss", 0.42, 0.5, "takes the mirror's leakage in
 sch.pmos("M_qoff", "q", "pdb", "vdd", 0.42, 0.15, "off switch")
 sch.nmos("M_qka", "qka", "nbias", "vss", 4, 2, "keep-alive Iu/2 through R_q, keeps the mirror biased at the zero crossing")
 sch.nmos("M_qkac", "pcl", "ncl", "qka", 4, 1, "cascode, so both keep-alive units see the same Vds", lvt=True)
+# On a supply edge q must follow vdd, and M_qd would carry the charge for the ground
+# capacitance at q and pcl, which M_qo copies onto irect. C_qka takes part of that charge
+# out of the keep-alive current instead, because qka is held by its cascode. More than
+# about 10 fF adds lag at 30 mV at ss.
+sch.mim("C_qka", "qka", "vdd", 2.25, 2.25, "10 fF, a quarter of the ground capacitance at q and pcl")
 sch.nmos("M_qkb", "qkb", "nbias", "vss", 3.86, 2, "takes 96.5 % of the keep-alive back, so the rest current stays positive at ss")
 sch.nmos("M_qkbc", "qz", "ncl", "qkb", 4, 1, "cascode, as M_qkac", lvt=True)
 sch.wire_load("C_q", "q", "5f")

@@ -372,172 +372,176 @@ C {lab_pin.sym} 3580 2100 0 0 {name=l224 lab=ncl}
 C {lab_pin.sym} 3620 2130 0 1 {name=l225 lab=qka}
 C {lab_pin.sym} 3620 2100 0 1 {name=l226 lab=vss}
 T {cascode, so both keep-alive units see the same Vds} 3640 2080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 2100 0 0 {name=M_qkb L=2 W=3.86 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 2070 0 1 {name=l227 lab=qkb}
-C {lab_pin.sym} 3980 2100 0 0 {name=l228 lab=nbias}
-C {lab_pin.sym} 4020 2130 0 1 {name=l229 lab=vss}
-C {lab_pin.sym} 4020 2100 0 1 {name=l230 lab=vss}
-T {takes 96.5 % of the keep-alive back, so the rest current stays positive at ss} 4040 2080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 2100 0 0 {name=M_qkbc L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4420 2070 0 1 {name=l231 lab=qz}
-C {lab_pin.sym} 4380 2100 0 0 {name=l232 lab=ncl}
-C {lab_pin.sym} 4420 2130 0 1 {name=l233 lab=qkb}
-C {lab_pin.sym} 4420 2100 0 1 {name=l234 lab=vss}
-T {cascode, as M_qkac} 4440 2080 0 0 0.15 0.15 {}
-C {capa.sym} 0 2400 0 0 {name=C_q value=5f m=1}
-C {lab_pin.sym} 0 2370 0 1 {name=l235 lab=q}
-C {lab_pin.sym} 0 2430 0 1 {name=l236 lab=vss}
-T {wire load, estimate} 40 2380 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 2100 0 0 {name=C_qka model=cap_mim_m3_1 W=2.25 L=2.25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4000 2070 0 1 {name=l227 lab=qka}
+C {lab_pin.sym} 4000 2130 0 1 {name=l228 lab=vdd}
+T {10 fF, a quarter of the ground capacitance at q and pcl} 4040 2080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 2100 0 0 {name=M_qkb L=2 W=3.86 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 2070 0 1 {name=l229 lab=qkb}
+C {lab_pin.sym} 4380 2100 0 0 {name=l230 lab=nbias}
+C {lab_pin.sym} 4420 2130 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 4420 2100 0 1 {name=l232 lab=vss}
+T {takes 96.5 % of the keep-alive back, so the rest current stays positive at ss} 4440 2080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=M_qkbc L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l233 lab=qz}
+C {lab_pin.sym} -20 2400 0 0 {name=l234 lab=ncl}
+C {lab_pin.sym} 20 2430 0 1 {name=l235 lab=qkb}
+C {lab_pin.sym} 20 2400 0 1 {name=l236 lab=vss}
+T {cascode, as M_qkac} 40 2380 0 0 0.15 0.15 {}
+C {capa.sym} 400 2400 0 0 {name=C_q value=5f m=1}
+C {lab_pin.sym} 400 2370 0 1 {name=l237 lab=q}
+C {lab_pin.sym} 400 2430 0 1 {name=l238 lab=vss}
+T {wire load, estimate} 440 2380 0 0 0.15 0.15 {}
 T {POLARITY COMPARATOR} 0 2580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=M_ct0 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2670 0 1 {name=l237 lab=ct}
-C {lab_pin.sym} -20 2700 0 0 {name=l238 lab=nbias}
-C {lab_pin.sym} 20 2730 0 1 {name=l239 lab=vss}
-C {lab_pin.sym} 20 2700 0 1 {name=l240 lab=vss}
+C {lab_pin.sym} 20 2670 0 1 {name=l239 lab=ct}
+C {lab_pin.sym} -20 2700 0 0 {name=l240 lab=nbias}
+C {lab_pin.sym} 20 2730 0 1 {name=l241 lab=vss}
+C {lab_pin.sym} 20 2700 0 1 {name=l242 lab=vss}
 T {tail unit, Iu} 40 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2700 0 0 {name=M_ct1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2670 0 1 {name=l241 lab=ct}
-C {lab_pin.sym} 380 2700 0 0 {name=l242 lab=nbias}
-C {lab_pin.sym} 420 2730 0 1 {name=l243 lab=vss}
-C {lab_pin.sym} 420 2700 0 1 {name=l244 lab=vss}
+C {lab_pin.sym} 420 2670 0 1 {name=l243 lab=ct}
+C {lab_pin.sym} 380 2700 0 0 {name=l244 lab=nbias}
+C {lab_pin.sym} 420 2730 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 420 2700 0 1 {name=l246 lab=vss}
 T {tail unit, Iu} 440 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2700 0 0 {name=M_ca L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 2670 0 1 {name=l245 lab=cd}
-C {lab_pin.sym} 780 2700 0 0 {name=l246 lab=in}
-C {lab_pin.sym} 820 2730 0 1 {name=l247 lab=ct}
-C {lab_pin.sym} 820 2700 0 1 {name=l248 lab=vss}
+C {lab_pin.sym} 820 2670 0 1 {name=l247 lab=cd}
+C {lab_pin.sym} 780 2700 0 0 {name=l248 lab=in}
+C {lab_pin.sym} 820 2730 0 1 {name=l249 lab=ct}
+C {lab_pin.sym} 820 2700 0 1 {name=l250 lab=vss}
 T {pair, W 4 L 1 for offset} 840 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2700 0 0 {name=M_cb L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 2670 0 1 {name=l249 lab=c1}
-C {lab_pin.sym} 1180 2700 0 0 {name=l250 lab=ip}
-C {lab_pin.sym} 1220 2730 0 1 {name=l251 lab=ct}
-C {lab_pin.sym} 1220 2700 0 1 {name=l252 lab=vss}
+C {lab_pin.sym} 1220 2670 0 1 {name=l251 lab=c1}
+C {lab_pin.sym} 1180 2700 0 0 {name=l252 lab=ip}
+C {lab_pin.sym} 1220 2730 0 1 {name=l253 lab=ct}
+C {lab_pin.sym} 1220 2700 0 1 {name=l254 lab=vss}
 T {pair} 1240 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2700 0 0 {name=M_cla L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 2730 0 1 {name=l253 lab=cd}
-C {lab_pin.sym} 1580 2700 0 0 {name=l254 lab=cd}
-C {lab_pin.sym} 1620 2670 0 1 {name=l255 lab=vdd}
-C {lab_pin.sym} 1620 2700 0 1 {name=l256 lab=vdd}
+C {lab_pin.sym} 1620 2730 0 1 {name=l255 lab=cd}
+C {lab_pin.sym} 1580 2700 0 0 {name=l256 lab=cd}
+C {lab_pin.sym} 1620 2670 0 1 {name=l257 lab=vdd}
+C {lab_pin.sym} 1620 2700 0 1 {name=l258 lab=vdd}
 T {load diode} 1640 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2700 0 0 {name=M_clb L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 2730 0 1 {name=l257 lab=c1}
-C {lab_pin.sym} 1980 2700 0 0 {name=l258 lab=cd}
-C {lab_pin.sym} 2020 2670 0 1 {name=l259 lab=vdd}
-C {lab_pin.sym} 2020 2700 0 1 {name=l260 lab=vdd}
+C {lab_pin.sym} 2020 2730 0 1 {name=l259 lab=c1}
+C {lab_pin.sym} 1980 2700 0 0 {name=l260 lab=cd}
+C {lab_pin.sym} 2020 2670 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 2020 2700 0 1 {name=l262 lab=vdd}
 T {load mirror} 2040 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 2700 0 0 {name=M_cs L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 2730 0 1 {name=l261 lab=c2}
-C {lab_pin.sym} 2380 2700 0 0 {name=l262 lab=c1}
-C {lab_pin.sym} 2420 2670 0 1 {name=l263 lab=vdd}
-C {lab_pin.sym} 2420 2700 0 1 {name=l264 lab=vdd}
+C {lab_pin.sym} 2420 2730 0 1 {name=l263 lab=c2}
+C {lab_pin.sym} 2380 2700 0 0 {name=l264 lab=c1}
+C {lab_pin.sym} 2420 2670 0 1 {name=l265 lab=vdd}
+C {lab_pin.sym} 2420 2700 0 1 {name=l266 lab=vdd}
 T {second stage, trips at the load's balance} 2440 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 2700 0 0 {name=M_css L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 2670 0 1 {name=l265 lab=c2}
-C {lab_pin.sym} 2780 2700 0 0 {name=l266 lab=nbias}
-C {lab_pin.sym} 2820 2730 0 1 {name=l267 lab=vss}
-C {lab_pin.sym} 2820 2700 0 1 {name=l268 lab=vss}
+C {lab_pin.sym} 2820 2670 0 1 {name=l267 lab=c2}
+C {lab_pin.sym} 2780 2700 0 0 {name=l268 lab=nbias}
+C {lab_pin.sym} 2820 2730 0 1 {name=l269 lab=vss}
+C {lab_pin.sym} 2820 2700 0 1 {name=l270 lab=vss}
 T {second stage load, half the tail as M_cs carries at balance} 2840 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 2700 0 0 {name=M_c1off L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 2730 0 1 {name=l269 lab=c1}
-C {lab_pin.sym} 3180 2700 0 0 {name=l270 lab=pdb}
-C {lab_pin.sym} 3220 2670 0 1 {name=l271 lab=vdd}
-C {lab_pin.sym} 3220 2700 0 1 {name=l272 lab=vdd}
+C {lab_pin.sym} 3220 2730 0 1 {name=l271 lab=c1}
+C {lab_pin.sym} 3180 2700 0 0 {name=l272 lab=pdb}
+C {lab_pin.sym} 3220 2670 0 1 {name=l273 lab=vdd}
+C {lab_pin.sym} 3220 2700 0 1 {name=l274 lab=vdd}
 T {off switch} 3240 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 2700 0 0 {name=M_c2off L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 2670 0 1 {name=l273 lab=c2}
-C {lab_pin.sym} 3580 2700 0 0 {name=l274 lab=pd}
-C {lab_pin.sym} 3620 2730 0 1 {name=l275 lab=vss}
-C {lab_pin.sym} 3620 2700 0 1 {name=l276 lab=vss}
+C {lab_pin.sym} 3620 2670 0 1 {name=l275 lab=c2}
+C {lab_pin.sym} 3580 2700 0 0 {name=l276 lab=pd}
+C {lab_pin.sym} 3620 2730 0 1 {name=l277 lab=vss}
+C {lab_pin.sym} 3620 2700 0 1 {name=l278 lab=vss}
 T {off switch} 3640 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 2700 0 0 {name=M_c3p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 2730 0 1 {name=l277 lab=c3}
-C {lab_pin.sym} 3980 2700 0 0 {name=l278 lab=c2}
-C {lab_pin.sym} 4020 2670 0 1 {name=l279 lab=vdd}
-C {lab_pin.sym} 4020 2700 0 1 {name=l280 lab=vdd}
+C {lab_pin.sym} 4020 2730 0 1 {name=l279 lab=c3}
+C {lab_pin.sym} 3980 2700 0 0 {name=l280 lab=c2}
+C {lab_pin.sym} 4020 2670 0 1 {name=l281 lab=vdd}
+C {lab_pin.sym} 4020 2700 0 1 {name=l282 lab=vdd}
 T {inverter} 4040 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 2700 0 0 {name=M_c3n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 2670 0 1 {name=l281 lab=c3}
-C {lab_pin.sym} 4380 2700 0 0 {name=l282 lab=c2}
-C {lab_pin.sym} 4420 2730 0 1 {name=l283 lab=vss}
-C {lab_pin.sym} 4420 2700 0 1 {name=l284 lab=vss}
+C {lab_pin.sym} 4420 2670 0 1 {name=l283 lab=c3}
+C {lab_pin.sym} 4380 2700 0 0 {name=l284 lab=c2}
+C {lab_pin.sym} 4420 2730 0 1 {name=l285 lab=vss}
+C {lab_pin.sym} 4420 2700 0 1 {name=l286 lab=vss}
 T {inverter} 4440 2680 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3000 0 0 {name=M_polp1 L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3030 0 1 {name=l285 lab=polx}
-C {lab_pin.sym} -20 3000 0 0 {name=l286 lab=pd}
-C {lab_pin.sym} 20 2970 0 1 {name=l287 lab=vdd}
-C {lab_pin.sym} 20 3000 0 1 {name=l288 lab=vdd}
+C {lab_pin.sym} 20 3030 0 1 {name=l287 lab=polx}
+C {lab_pin.sym} -20 3000 0 0 {name=l288 lab=pd}
+C {lab_pin.sym} 20 2970 0 1 {name=l289 lab=vdd}
+C {lab_pin.sym} 20 3000 0 1 {name=l290 lab=vdd}
 T {NOR3 with pd and polb} 40 2980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 3000 0 0 {name=M_polp2 L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3030 0 1 {name=l289 lab=poly}
-C {lab_pin.sym} 380 3000 0 0 {name=l290 lab=polb}
-C {lab_pin.sym} 420 2970 0 1 {name=l291 lab=polx}
-C {lab_pin.sym} 420 3000 0 1 {name=l292 lab=vdd}
+C {lab_pin.sym} 420 3030 0 1 {name=l291 lab=poly}
+C {lab_pin.sym} 380 3000 0 0 {name=l292 lab=polb}
+C {lab_pin.sym} 420 2970 0 1 {name=l293 lab=polx}
+C {lab_pin.sym} 420 3000 0 1 {name=l294 lab=vdd}
 T {NOR3 with pd and polb} 440 2980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 3000 0 0 {name=M_polp3 L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 3030 0 1 {name=l293 lab=pol}
-C {lab_pin.sym} 780 3000 0 0 {name=l294 lab=c3}
-C {lab_pin.sym} 820 2970 0 1 {name=l295 lab=poly}
-C {lab_pin.sym} 820 3000 0 1 {name=l296 lab=vdd}
+C {lab_pin.sym} 820 3030 0 1 {name=l295 lab=pol}
+C {lab_pin.sym} 780 3000 0 0 {name=l296 lab=c3}
+C {lab_pin.sym} 820 2970 0 1 {name=l297 lab=poly}
+C {lab_pin.sym} 820 3000 0 1 {name=l298 lab=vdd}
 T {NOR3 with pd and polb} 840 2980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 3000 0 0 {name=M_poln1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2970 0 1 {name=l297 lab=pol}
-C {lab_pin.sym} 1180 3000 0 0 {name=l298 lab=c3}
-C {lab_pin.sym} 1220 3030 0 1 {name=l299 lab=vss}
-C {lab_pin.sym} 1220 3000 0 1 {name=l300 lab=vss}
+C {lab_pin.sym} 1220 2970 0 1 {name=l299 lab=pol}
+C {lab_pin.sym} 1180 3000 0 0 {name=l300 lab=c3}
+C {lab_pin.sym} 1220 3030 0 1 {name=l301 lab=vss}
+C {lab_pin.sym} 1220 3000 0 1 {name=l302 lab=vss}
 T {NOR3 with pd and polb} 1240 2980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 3000 0 0 {name=M_poln2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 2970 0 1 {name=l301 lab=pol}
-C {lab_pin.sym} 1580 3000 0 0 {name=l302 lab=pd}
-C {lab_pin.sym} 1620 3030 0 1 {name=l303 lab=vss}
-C {lab_pin.sym} 1620 3000 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 1620 2970 0 1 {name=l303 lab=pol}
+C {lab_pin.sym} 1580 3000 0 0 {name=l304 lab=pd}
+C {lab_pin.sym} 1620 3030 0 1 {name=l305 lab=vss}
+C {lab_pin.sym} 1620 3000 0 1 {name=l306 lab=vss}
 T {NOR3 with pd and polb} 1640 2980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 3000 0 0 {name=M_poln3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2970 0 1 {name=l305 lab=pol}
-C {lab_pin.sym} 1980 3000 0 0 {name=l306 lab=polb}
-C {lab_pin.sym} 2020 3030 0 1 {name=l307 lab=vss}
-C {lab_pin.sym} 2020 3000 0 1 {name=l308 lab=vss}
+C {lab_pin.sym} 2020 2970 0 1 {name=l307 lab=pol}
+C {lab_pin.sym} 1980 3000 0 0 {name=l308 lab=polb}
+C {lab_pin.sym} 2020 3030 0 1 {name=l309 lab=vss}
+C {lab_pin.sym} 2020 3000 0 1 {name=l310 lab=vss}
 T {NOR3 with pd and polb} 2040 2980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 3000 0 0 {name=M_pbp1 L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 3030 0 1 {name=l309 lab=polbx}
-C {lab_pin.sym} 2380 3000 0 0 {name=l310 lab=pd}
-C {lab_pin.sym} 2420 2970 0 1 {name=l311 lab=vdd}
-C {lab_pin.sym} 2420 3000 0 1 {name=l312 lab=vdd}
+C {lab_pin.sym} 2420 3030 0 1 {name=l311 lab=polbx}
+C {lab_pin.sym} 2380 3000 0 0 {name=l312 lab=pd}
+C {lab_pin.sym} 2420 2970 0 1 {name=l313 lab=vdd}
+C {lab_pin.sym} 2420 3000 0 1 {name=l314 lab=vdd}
 T {NOR3 with pd and pol, both switch phases off in power-down} 2440 2980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 3000 0 0 {name=M_pbp2 L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 3030 0 1 {name=l313 lab=polby}
-C {lab_pin.sym} 2780 3000 0 0 {name=l314 lab=pol}
-C {lab_pin.sym} 2820 2970 0 1 {name=l315 lab=polbx}
-C {lab_pin.sym} 2820 3000 0 1 {name=l316 lab=vdd}
+C {lab_pin.sym} 2820 3030 0 1 {name=l315 lab=polby}
+C {lab_pin.sym} 2780 3000 0 0 {name=l316 lab=pol}
+C {lab_pin.sym} 2820 2970 0 1 {name=l317 lab=polbx}
+C {lab_pin.sym} 2820 3000 0 1 {name=l318 lab=vdd}
 T {NOR3 with pd and pol} 2840 2980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 3000 0 0 {name=M_pbp3 L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 3030 0 1 {name=l317 lab=polb}
-C {lab_pin.sym} 3180 3000 0 0 {name=l318 lab=c2}
-C {lab_pin.sym} 3220 2970 0 1 {name=l319 lab=polby}
-C {lab_pin.sym} 3220 3000 0 1 {name=l320 lab=vdd}
+C {lab_pin.sym} 3220 3030 0 1 {name=l319 lab=polb}
+C {lab_pin.sym} 3180 3000 0 0 {name=l320 lab=c2}
+C {lab_pin.sym} 3220 2970 0 1 {name=l321 lab=polby}
+C {lab_pin.sym} 3220 3000 0 1 {name=l322 lab=vdd}
 T {NOR3 with pd and pol} 3240 2980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 3000 0 0 {name=M_pbn1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 2970 0 1 {name=l321 lab=polb}
-C {lab_pin.sym} 3580 3000 0 0 {name=l322 lab=c2}
-C {lab_pin.sym} 3620 3030 0 1 {name=l323 lab=vss}
-C {lab_pin.sym} 3620 3000 0 1 {name=l324 lab=vss}
+C {lab_pin.sym} 3620 2970 0 1 {name=l323 lab=polb}
+C {lab_pin.sym} 3580 3000 0 0 {name=l324 lab=c2}
+C {lab_pin.sym} 3620 3030 0 1 {name=l325 lab=vss}
+C {lab_pin.sym} 3620 3000 0 1 {name=l326 lab=vss}
 T {NOR3 with pd and pol} 3640 2980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 3000 0 0 {name=M_pbn2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 2970 0 1 {name=l325 lab=polb}
-C {lab_pin.sym} 3980 3000 0 0 {name=l326 lab=pd}
-C {lab_pin.sym} 4020 3030 0 1 {name=l327 lab=vss}
-C {lab_pin.sym} 4020 3000 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} 4020 2970 0 1 {name=l327 lab=polb}
+C {lab_pin.sym} 3980 3000 0 0 {name=l328 lab=pd}
+C {lab_pin.sym} 4020 3030 0 1 {name=l329 lab=vss}
+C {lab_pin.sym} 4020 3000 0 1 {name=l330 lab=vss}
 T {NOR3 with pd and pol} 4040 2980 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 3000 0 0 {name=M_pbn3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 2970 0 1 {name=l329 lab=polb}
-C {lab_pin.sym} 4380 3000 0 0 {name=l330 lab=pol}
-C {lab_pin.sym} 4420 3030 0 1 {name=l331 lab=vss}
-C {lab_pin.sym} 4420 3000 0 1 {name=l332 lab=vss}
+C {lab_pin.sym} 4420 2970 0 1 {name=l331 lab=polb}
+C {lab_pin.sym} 4380 3000 0 0 {name=l332 lab=pol}
+C {lab_pin.sym} 4420 3030 0 1 {name=l333 lab=vss}
+C {lab_pin.sym} 4420 3000 0 1 {name=l334 lab=vss}
 T {NOR3 with pd and pol} 4440 2980 0 0 0.15 0.15 {}
 C {capa.sym} 0 3300 0 0 {name=C_c1 value=2f m=1}
-C {lab_pin.sym} 0 3270 0 1 {name=l333 lab=c1}
-C {lab_pin.sym} 0 3330 0 1 {name=l334 lab=vss}
+C {lab_pin.sym} 0 3270 0 1 {name=l335 lab=c1}
+C {lab_pin.sym} 0 3330 0 1 {name=l336 lab=vss}
 T {wire load, estimate} 40 3280 0 0 0.15 0.15 {}
 C {capa.sym} 400 3300 0 0 {name=C_c2 value=2f m=1}
-C {lab_pin.sym} 400 3270 0 1 {name=l335 lab=c2}
-C {lab_pin.sym} 400 3330 0 1 {name=l336 lab=vss}
+C {lab_pin.sym} 400 3270 0 1 {name=l337 lab=c2}
+C {lab_pin.sym} 400 3330 0 1 {name=l338 lab=vss}
 T {wire load, estimate} 440 3280 0 0 0.15 0.15 {}

@@ -26,41 +26,46 @@ design reviews.
 
 | Row | Limit | ss_1v62_m40C | tt_1v80_27C | ff_1v98_125C | Bench | Status |
 |---|---|---|---|---|---|---|
-| accuracy_typical | at most 5 % | | 3.17 % | | transfer | met |
-| accuracy | at most 10 % | 6.97 % | 3.17 % | 9.71 % | transfer | met |
-| transfer_error | at most 4 % | 1.61 % | 0.91 % | 0.51 % | transfer | met |
-| ripple | at most 2 % | 0.33 % | 0.32 % | 0.30 % | ripple | met |
-| ripple_mismatch (10 seeds at tt) | at most 2 % | | 2.23 % worst | | ripple | missed |
-| release | at most 2 us | 1.02 us | 0.88 us | 0.76 us | release | met |
-| supply_disturbance | at most 2 % | 2.74 % | 2.03 % | 1.94 % | supply | missed at ss and tt |
-| wakeup | at most 5 us | 2.04 us | 1.25 us | 0.78 us | wakeup | met |
-| pd_current | at most 3 uA | | | 1.11 uA | wakeup | met |
-| op_current | at most 400 uA | | 296.3 uA | | ripple | met |
+| accuracy_typical | at most 5 % | | 3.33 % | | transfer | met |
+| accuracy | at most 10 % | 5.47 % | 3.33 % | 8.51 % | transfer | met |
+| transfer_error | at most 4 % | 2.93 % | 0.81 % | 0.83 % | transfer | met |
+| ripple | at most 2 % | 0.40 % | 0.31 % | 0.31 % | ripple | met |
+| ripple_mismatch (10 seeds at tt) | at most 2 % | | 0.94 % worst | | ripple | met |
+| release | at most 2 us | 1.01 us | 0.89 us | 0.77 us | release | met |
+| supply_disturbance | at most 2 % | 2.96 % | 1.23 % | 1.22 % | supply | missed at ss |
+| wakeup | at most 5 us | 2.32 us | 1.25 us | 0.88 us | wakeup | met |
+| pd_current | at most 3 uA | | | 1.16 uA | wakeup | met |
+| op_current | at most 400 uA | | 295.8 uA | | ripple | met |
 | hold_stability | at least 45 deg | 52.7 deg | 50.4 deg | 51.1 deg | holdloop | met |
 | reference_startup | at most 2 us | 0.13 us | 0.12 us | 0.11 us | startup | met |
 | model_agreement | at most 5 % | | | | | not built |
-| release_stretch (stretch) | at most 1 us | 1.02 us | 0.88 us | 0.76 us | release | missed at ss |
-| ripple_stretch (stretch) | at most 0.7 % | 0.33 % | 0.32 % | 0.30 % | ripple | met |
-| carrier_loss (own) | at most 2 us | 1.12 us | 1.02 us | 0.76 us | carrier_loss | met |
-| control_lateness_min, _max, _typical, _mismatch (own) | 0 to 45 deg, 30 at tt | no value | no value | no value | ctrl | no value (the extracted control paths oscillate with no carrier) |
-| hold_timing_margin (own) | at least 0 deg | 54.2 deg | 31.2 deg | 12.9 deg | timing | met |
-| hold_timing_margin_max (own) | at most 90 deg | 67.8 deg | 44.5 deg | 22.9 deg | timing | met |
-| ota_gain (own) | 0.8786 to 0.9330 | 0.889 | 0.904 | 0.903 | ota | met |
+| release_stretch (stretch) | at most 1 us | 1.01 us | 0.89 us | 0.77 us | release | missed at ss |
+| ripple_stretch (stretch) | at most 0.7 % | 0.40 % | 0.31 % | 0.31 % | ripple | met |
+| carrier_loss (own) | at most 2 us | 1.28 us | 0.93 us | 0.81 us | carrier_loss | met |
+| control_lateness_min (own) | at least 0 deg | 29.7 deg | 23.7 deg | 21.4 deg | ctrl | met |
+| control_lateness_max (own) | at most 45 deg | 42.4 deg | 37.7 deg | 33.6 deg | ctrl | met |
+| control_lateness_typical (own) | at most 30 deg at tt | | 37.7 deg | | ctrl | missed |
+| control_lateness_mismatch (own, 10 seeds at tt) | at least 0 deg | | 22.8 deg earliest | | ctrl | met |
+| hold_timing_margin (own) | at least 0 deg | 56.8 deg | 25.9 deg | 20.6 deg | timing | met |
+| hold_timing_margin_max (own) | at most 90 deg | 84.5 deg | 43.8 deg | 21.9 deg | timing | met |
+| ota_gain (own) | 0.8786 to 0.9330 | 0.890 | 0.904 | 0.903 | ota | met |
 | hold_current_gain (own) | 0.97 to 1.03 | 0.941 | 0.964 | 1.028 | hold | missed at ss and tt |
-| hold_capture (own) | within 3 % | +3.14 % | +4.55 % | +2.46 % | hold | missed at ss and tt |
+| hold_capture (own) | within 3 % | +3.14 % | +4.54 % | +2.46 % | hold | missed at ss and tt |
 | hold_headroom (own) | at least 0.35 V | 0.42 V | 0.73 V | 1.08 V | hold | met |
-| rect_halves (own) | at most 2 % | 0.10 % | 0.02 % | 0.03 % | rect | met |
-| rect_excursion, rect_excursion_in (own) | at most 100 mV | 95.0, 95.1 mV | 53.3, 53.3 mV | 38.5, 38.6 mV | rect | met |
-| rect_lag (own) | at most 20 deg | 19.6 deg | 16.4 deg | 18.1 deg | rect | met |
-| rect_ires (own) | at most 0.1 uA | −0.009 uA | 0.065 uA | 0.293 uA | rect | missed at ff |
+| rect_halves (own) | at most 2 % | 0.17 % | 0.01 % | 0.03 % | rect | met |
+| rect_excursion, rect_excursion_in (own) | at most 100 mV | 96.2, 96.3 mV | 53.7, 53.7 mV | 38.5, 38.6 mV | rect | met |
+| rect_lag (own) | at most 20 deg | 15.7 deg | 12.9 deg | 18.8 deg | rect | met |
+| rect_ires (own) | at most 0.1 uA | −0.005 uA | 0.055 uA | 0.239 uA | rect | missed at ff |
 
-The detector's output against the input amplitude (transfer bench, same run):
+The detector's output against the input amplitude (transfer bench, same run). At ss the
+30 mV point reads low, because the hold loop is still rising at a tenth of full scale when
+the holder switches (design notes, layout); the accuracy and transfer_error rows take it.
 
 | A (mV) | 30 | 84 | 138 | 192 | 246 | 300 |
 |---|---|---|---|---|---|---|
-| out at ss_1v62_m40C (mV) | 25.4 | 79.2 | 134.0 | 185.5 | 233.8 | 279.1 |
-| out at tt_1v80_27C (mV) | 33.4 | 88.6 | 145.7 | 201.5 | 255.2 | 306.0 |
-| out at ff_1v98_125C (mV) | 47.8 | 101.1 | 158.3 | 216.1 | 273.3 | 329.1 |
+| out at ss_1v62_m40C (mV) | 15.3 | 80.3 | 136.1 | 188.6 | 237.5 | 283.6 |
+| out at tt_1v80_27C (mV) | 32.8 | 88.3 | 145.8 | 202.0 | 255.7 | 307.5 |
+| out at ff_1v98_125C (mV) | 44.5 | 96.5 | 153.0 | 211.3 | 269.2 | 325.5 |
 
 The drawn blocks, from their own configurations (`signoff run signoff/eripa_hold.toml`
 and `signoff/eripa_ctrl.toml`, same day, extracted):
@@ -68,12 +73,13 @@ and `signoff/eripa_ctrl.toml`, same day, extracted):
 | Block | Area | DRC | LVS | Own row | ss_1v62_m40C | tt_1v80_27C | ff_1v98_125C |
 |---|---|---|---|---|---|---|---|
 | eripa_hold | 33629 um2 (337 x 100 um) | pass | pass | capture_tenth, within 3 % | +7.13 % | +4.81 % | −2.63 % |
-| eripa_ctrl | 12098 um2 (370 x 33 um) | pass | pass | ctrl_lateness, at most 45 deg | 41.8 deg | 41.2 deg | 43.3 deg |
+| eripa_ctrl | 14938 um2 (453 x 33 um) | pass | pass | ctrl_lateness, at most 45 deg | 38.5 deg | 37.8 deg | 40.0 deg |
 
 Every row that is missed anywhere, and every part not built yet, is listed with its
 figure and reason in signoff/pending, which CI prints. The runs kept outside CI are
-recorded in doc/mismatch.rst (`make mismatch`) and doc/crossings.rst (`make crossings`);
-both predate the changes of this round.
+recorded in doc/mismatch.rst (`make mismatch`, ripple over 50 seeds: 1.894 % worst,
+0.467 % mean) and doc/crossings.rst (`make crossings`, misses listed in signoff/pending),
+both run on 2026-12-25 on this design.
 
 ## Set-up
 
@@ -93,10 +99,11 @@ Pass the tests:
 
 `make layout` draws eripa_hold and eripa_ctrl into build/gds/, `make sim BENCH=ripple`
 runs one bench at tt_1v80_27C, `make signoff` runs the whole sign-off (the drawn blocks'
-own configurations, then the detector), and `.ci/run` is what CI runs. Two longer runs are kept outside CI: `make
-mismatch` runs the ripple bench over 50 fixed seeds at tt_1v80_27C, and `make crossings`
-runs each block's shortest bench at the crossings of the specification's ranges
-(benches/crossings.toml adds those corners to the detector's configuration).
+own configurations, then the detector), and `.ci/run` is what CI runs. Two longer runs
+are kept outside CI: `make mismatch` runs the ripple bench over 50 fixed seeds at
+tt_1v80_27C, and `make crossings` runs each block's shortest bench at the crossings of
+the specification's ranges (benches/crossings.toml adds those corners to the detector's
+configuration).
 
 ## Files
 
