@@ -126,6 +126,17 @@ with irect's peak, so a delay inside the hold block was not seen. Fix: a copy of
 feeds a hold block in the bench, and the margin is taken at its track switch opening
 (timing bench: 18.3 degrees at 30 mV, 38.3 at 300 mV, worst cases).
 
+**A layout script that stopped still passed the build.** ``make layout`` checked only
+that build/gds/CELL.gds existed after Magic ran. A script that stopped on its own check
+(the track row test in layout/eripa_ctrl.tcl) left the previous GDS in place, and one
+ctrl bench run simulated that older layout. Fix: the rule removes the GDS before Magic
+runs, so a stopped script leaves no GDS and the build fails.
+
+**The records called runs with drawn blocks "schematic".** signoff's netlist column reads
+"schematic" whenever any block comes from its schematic, and eripa/records.py copied
+that word into doc/mismatch.rst and doc/crossings.rst. Fix: both records say that the
+blocks with a layout key in signoff/eripa.toml come from their extracted layouts.
+
 Resistors
 ---------
 
@@ -228,7 +239,8 @@ to 29.8 degrees late and lost rose (scratch run). Fix: stages 1 and 2 take their
 from pbf, a copy of pbias through 600 kOhm (res_high_po_0p35) with 0.5 pF to vdd,
 pulled to vdd in power-down. The resistor carries no DC current, so Iu and the trip
 match of stage 2 are unchanged. 200 kOhm still oscillated, and 1 MOhm slowed wake-up to
-2.42 us at ss. Result (ctrl bench, ff_1v98_m40C): 18.7 to 29.8 degrees, lost 0.33 us
+2.42 us at ss (the drawn block needed 3 pF and 100 kOhm, section Layout). Result
+(ctrl bench, ff_1v98_m40C): 18.7 to 29.8 degrees, lost 0.33 us
 after the last peak.
 
 **The filter's resistor body set the supply coupling.** With the body of that resistor

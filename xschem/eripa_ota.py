@@ -140,8 +140,7 @@ for side, inp, out in (("a", "inp", "ip"), ("b", "inn", "in")):
     # capacitance from the source to vdd takes about the same current out of the pair
     # instead. The deep n-well under the pair must be tied to vdd, because its junction
     # is part of that capacitance.
-    sch.items.append(("capa", f"C_{sr}", None, {"p": sr, "m": "vdd"}, "value=40f",
-                      "p-well to deep n-well junction, estimate"))
+    sch.wire_load(f"C_{sr}", sr, "40f", to="vdd", why="p-well to deep n-well junction, estimate")
     sch.mim(f"C_shunt_{side}", sr, "vdd", SHUNT_SIDE, SHUNT_SIDE,
             "80 fF, bottom plate on vdd")
 

@@ -42,9 +42,8 @@ class Schematic:
         self.items.append(("cap", name, "cap_mim_m3_1", {"c0": top, "c1": bottom},
                            f"model=cap_mim_m3_1 W={w} L={l} MF=1 spiceprefix=X", why))
 
-    def wire_load(self, name, node, value):
-        self.items.append(("capa", name, None, {"p": node, "m": "vss"}, f"value={value}",
-                           "wire load, estimate"))
+    def wire_load(self, name, node, value, to="vss", why="wire load, estimate"):
+        self.items.append(("capa", name, None, {"p": node, "m": to}, f"value={value}", why))
 
     def section(self, title):
         self.items.append(("section", title, None, {}, "", ""))
