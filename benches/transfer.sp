@@ -48,18 +48,27 @@ let amps[5] = 300
 let failed = 0
 
 * MEAN OUTPUT OVER TEN PERIODS AT EACH LEVEL
+* drift_mv is the mean of the window's second half less that of its first half,
+* so a level that is still settling shows in the log.
 let k = 0
 repeat 6
   let t2 = ends[k]*tc
   let t1 = t2 - 10*tc
+  let tm = t2 - 5*tc
   let outavg = -1
+  let firstavg = -1
+  let lastavg = -1
   meas tran outavg avg v(out) from=$&t1 to=$&t2
-  if outavg = -1
+  meas tran firstavg avg v(out) from=$&t1 to=$&tm
+  meas tran lastavg avg v(out) from=$&tm to=$&t2
+  if outavg = -1 | firstavg = -1 | lastavg = -1
     let failed = failed + 1
   end
   let outmv = 1000*outavg
+  let driftmv = 1000*(lastavg - firstavg)
   let amp = amps[k]
   echo "out_mv_$&amp = $&outmv"
+  echo "drift_mv_$&amp = $&driftmv"
   let k = k + 1
 end
 if failed > 0
