@@ -21,11 +21,13 @@ Cload out 0 1p
 .control
 set num_threads=1
 save v(out) i(Vdd)
-tran 0.2n 6.2u
+tran 0.2n 8.27u
 
 * TWENTY PERIODS AFTER SETTLING
+* The window opens 5.0 us after pd falls, because at ss the output is still
+* rising from wake-up until about 4 us after pd falls.
 let tc = 1/6.78e6
-let t2 = 42*tc
+let t2 = 56*tc
 let t1 = t2 - 20*tc
 let outmax = -1
 let outmin = -1

@@ -3,10 +3,11 @@
 .include netlist/eripa.spice
 
 * SUPPLY AND POWER-DOWN
-* The wave starts at 2.5 us plus dly, after the output has settled. The reference
+* The wave starts at 5.0 us plus dly, after the output has settled from wake-up
+* at every corner. Until then the disturbed runs sit at the low level. The reference
 * run has amp=0. Each delayed run moves every supply edge against the carrier.
 .param amp=0.025 dly=0
-Vdd vdd 0 pulse({vdd-amp} {vdd+amp} {2.5u+dly} 5n 5n 495n 1u)
+Vdd vdd 0 pulse({vdd-amp} {vdd+amp} {5.0u+dly} 5n 5n 495n 1u)
 Vpd pdsrc 0 pwl(0 {vdd} 0.3u {vdd} 0.305u 0)
 Rpd pdsrc pd 1k
 
@@ -28,7 +29,7 @@ save v(out)
 * REFERENCE WITHOUT THE WAVE
 alterparam amp=0
 reset
-tran 0.5n 5.55u
+tran 0.5n 8.05u
 wrdata supply_ref.txt v(out)
 
 * DELAYED RUNS
@@ -40,40 +41,40 @@ wrdata supply_ref.txt v(out)
 alterparam amp=0.025
 alterparam dly=0n
 reset
-tran 0.5n 5.55u
+tran 0.5n 8.05u
 wrdata supply_d0ns.txt v(out)
 
 alterparam dly=5n
 reset
-tran 0.5n 5.55u
+tran 0.5n 8.05u
 wrdata supply_d5ns.txt v(out)
 
 alterparam dly=10n
 reset
-tran 0.5n 5.55u
+tran 0.5n 8.05u
 wrdata supply_d10ns.txt v(out)
 
 alterparam dly=15n
 reset
-tran 0.5n 5.55u
+tran 0.5n 8.05u
 wrdata supply_d15ns.txt v(out)
 
 alterparam dly=20n
 reset
-tran 0.5n 5.55u
+tran 0.5n 8.05u
 wrdata supply_d20ns.txt v(out)
 
 alterparam dly=25n
 reset
-tran 0.5n 5.55u
+tran 0.5n 8.05u
 wrdata supply_d25ns.txt v(out)
 
 alterparam dly=30n
 reset
-tran 0.5n 5.55u
+tran 0.5n 8.05u
 wrdata supply_d30ns.txt v(out)
 
-echo "supply_wave_start_us = 2.5"
+echo "supply_wave_start_us = 5.0"
 echo "supply_runs = 7"
 .endc
 

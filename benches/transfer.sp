@@ -10,12 +10,13 @@ Rpd pdsrc pd 1k
 
 * CARRIER
 * The amplitude rises in six steps, each placed on a zero crossing of the sine.
-* The first level has 24 periods for wake-up, the others 14: 4 to settle and
-* 10 to average.
+* The first level has 40 periods, because at ss the output settles from wake-up
+* only about 3.5 us after pd falls. The others have 18: 8 to settle and 10 to
+* average.
 .param fc=6.78e6 tc={1/fc}
-Venv env 0 pwl(0 0.030 {24*tc} 0.030 {24*tc+1n} 0.084 {38*tc} 0.084 {38*tc+1n} 0.138
-+ {52*tc} 0.138 {52*tc+1n} 0.192 {66*tc} 0.192 {66*tc+1n} 0.246 {80*tc} 0.246
-+ {80*tc+1n} 0.300 {94*tc} 0.300)
+Venv env 0 pwl(0 0.030 {40*tc} 0.030 {40*tc+1n} 0.084 {58*tc} 0.084 {58*tc+1n} 0.138
++ {76*tc} 0.138 {76*tc+1n} 0.192 {94*tc} 0.192 {94*tc+1n} 0.246 {112*tc} 0.246
++ {112*tc+1n} 0.300 {130*tc} 0.300)
 Bsp sp 0 V = 0.9 + 0.5*v(env)*sin(2*pi*fc*time)
 Bsn sn 0 V = 0.9 - 0.5*v(env)*sin(2*pi*fc*time)
 Rsp sp inp 1k
@@ -28,16 +29,16 @@ Cload out 0 1p
 .control
 set num_threads=1
 save v(out) v(env)
-tran 0.5n 13.87u
+tran 0.5n 19.18u
 
 let tc = 1/6.78e6
 let ends = vector(6)
-let ends[0] = 24
-let ends[1] = 38
-let ends[2] = 52
-let ends[3] = 66
-let ends[4] = 80
-let ends[5] = 94
+let ends[0] = 40
+let ends[1] = 58
+let ends[2] = 76
+let ends[3] = 94
+let ends[4] = 112
+let ends[5] = 130
 let amps = vector(6)
 let amps[0] = 30
 let amps[1] = 84

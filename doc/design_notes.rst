@@ -638,10 +638,10 @@ Result of the change, before the supply edge changes below were merged (ripple b
 ten samples at tt): 0.978 % worst against 2.23 %. Part of that drop is new mismatch draws:
 the samples are drawn in netlist order, so every device added before a block redraws it,
 and the margin to 2 % is judged by the 50-seed record (doc/mismatch.rst). With the
-supply edge changes merged, the ten samples of the signoff run read 0.94 % worst, and
-the 50 seeds of ``make mismatch`` 1.894 % worst, 0.467 % mean and 0.316 % standard
+supply edge changes merged, the ten samples of the ripple bench read 0.93 % worst, and
+the 50 seeds of ``make mismatch`` 1.870 % worst, 0.456 % mean and 0.315 % standard
 deviation (both runs of 2026-12-25), so the worst seed lies 4.5 standard deviations
-above the mean and 0.1 points under the limit.
+above the mean and 0.13 points under the limit.
 
 Supply disturbance
 ------------------
@@ -717,6 +717,11 @@ In the detector that variant read 2.95 % at ss and 1.53 % at tt on the supply be
 against 2.96 and 1.23 % with C_shunt (signoff sim on a scratch copy, same day), so C_shunt
 stays; the OTA's supply transfer at 6.78 MHz is listed as open.
 
+The supply bench figures in this section were read with the wave starting at 2.5 us,
+while the output at ss was still settling from wake-up, and the attempts were not rerun.
+With the wave at 5.0 us the design as kept reads 2.35 / 1.21 / 1.10 % at ss / tt / ff
+(signoff sim of the supply bench, 2026-12-25, extracted hold and control paths).
+
 The row at ss needs the hold block's and the rectifier's supply level sensitivity reduced
 at their output mirrors, with the rectifier's rest current at ff (rect_ires) held.
 
@@ -779,16 +784,6 @@ one full-width track (−72.9 / −49.1 % at ss / tt, from 58 fF between irect a
 capacitance on irect makes the error larger, so the row is a matter of the loop's
 compensation at a tenth (RZ and CZ at X, RS and CL) sized with the extracted node
 capacitances (irect 57, t 85, ca and cb 103, od 69 fF), not of the layout alone.
-
-**The 30 mV point at ss fell with the faster control paths.** The transfer bench at ss
-read 25.4 mV out at 30 mV in with the first drawn control paths (signoff run of
-2026-12-25, edges up to 49.3 degrees late at ss), 18.4 mV with the control paths as
-redrawn above (42.4 degrees) and 15.3 mV with the OTA changes as well (signoff run of
-2026-12-25). In the hold bench at ss, T is still rising at about 1.5 mV/ns at a tenth of
-full scale when the track switch opens (below), so an earlier hold instant holds less. The
-rows pass (transfer_error 2.93 %, accuracy 5.47 % at ss, both taken against the 300 mV
-output), and the cause is the hold loop's speed at a tenth, which hold_capture and
-capture_tenth carry.
 
 **On the extracted hold block the track switch opens late.** The logic nets carry 70 to
 90 fF of extracted wiring each (q, qd, ta, tb and their complements, which run on tracks
@@ -880,7 +875,7 @@ with one group of extracted capacitors removed at a time:
   carries 3 pF, CPF and five 16 x 16 units of CPFB beyond the left end of the block with
   their vdd plate below, where only quiet tracks lie under pbf, and RPF is 100 kOhm, so
   the filter's time constant stays 0.3 us. With 200 kOhm (0.6 us) wake-up at ss took
-  3.0 us, and the ripple, timing and supply benches at ss, which start their windows
+  3.0 us, and the ripple, timing and supply benches at ss, whose windows then opened
   earlier, read the output still settling (ripple 2.53 %, supply 5.0 %, a timing edge
   missing; signoff run of 2026-12-25 on that version).
 

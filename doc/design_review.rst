@@ -487,3 +487,25 @@ so its supply figures are the OTA's output current on a 50 mV, 5 ns edge.
      - C_lead as an antiparallel pair when the OTA is drawn, the tie and area in the
        layout plan.
      - open with the OTA layout (pending layout)
+
+Review of the detector benches' windows
+---------------------------------------
+
+One case was found in the benches themselves, from detector runs at ss_1v62_m40C with
+the output written out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - At ss the transfer bench averaged the 30 mV level during wake-up (15.3 against
+       26.5 mV settled); the ripple and supply windows also opened early.
+     - serious
+     - Windows moved after wake-up; each level's drift is printed.
+     - transfer, ripple, supply benches

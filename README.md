@@ -22,17 +22,19 @@ configuration that `.ci/run` runs), with eripa_hold and eripa_ctrl simulated fro
 extracted layouts and the OTA, rectifier and bias block from their schematics (xschem,
 junction areas set, estimated wire loads between blocks). None is from the model, which
 does not exist yet. "Own" rows are the project's, taken from the architecture and its
-design reviews.
+design reviews. The rows of the transfer, ripple and supply benches and the transfer
+table below come from `signoff sim` of those three benches at the three corners on the
+same day, with the same netlists.
 
 | Row | Limit | ss_1v62_m40C | tt_1v80_27C | ff_1v98_125C | Bench | Status |
 |---|---|---|---|---|---|---|
-| accuracy_typical | at most 5 % | | 3.33 % | | transfer | met |
-| accuracy | at most 10 % | 5.47 % | 3.33 % | 8.51 % | transfer | met |
-| transfer_error | at most 4 % | 2.93 % | 0.81 % | 0.83 % | transfer | met |
-| ripple | at most 2 % | 0.40 % | 0.31 % | 0.31 % | ripple | met |
-| ripple_mismatch (10 seeds at tt) | at most 2 % | | 0.94 % worst | | ripple | met |
+| accuracy_typical | at most 5 % | | 3.47 % | | transfer | met |
+| accuracy | at most 10 % | 5.26 % | 3.47 % | 8.56 % | transfer | met |
+| transfer_error | at most 4 % | 1.62 % | 0.84 % | 0.80 % | transfer | met |
+| ripple | at most 2 % | 0.22 % | 0.31 % | 0.31 % | ripple | met |
+| ripple_mismatch (10 seeds at tt) | at most 2 % | | 0.93 % worst | | ripple | met |
 | release | at most 2 us | 1.01 us | 0.89 us | 0.77 us | release | met |
-| supply_disturbance | at most 2 % | 2.96 % | 1.23 % | 1.22 % | supply | missed at ss |
+| supply_disturbance | at most 2 % | 2.35 % | 1.21 % | 1.10 % | supply | missed at ss |
 | wakeup | at most 5 us | 2.32 us | 1.25 us | 0.88 us | wakeup | met |
 | pd_current | at most 3 uA | | | 1.16 uA | wakeup | met |
 | op_current | at most 400 uA | | 295.8 uA | | ripple | met |
@@ -40,7 +42,7 @@ design reviews.
 | reference_startup | at most 2 us | 0.13 us | 0.12 us | 0.11 us | startup | met |
 | model_agreement | at most 5 % | | | | | not built |
 | release_stretch (stretch) | at most 1 us | 1.01 us | 0.89 us | 0.77 us | release | missed at ss |
-| ripple_stretch (stretch) | at most 0.7 % | 0.40 % | 0.31 % | 0.31 % | ripple | met |
+| ripple_stretch (stretch) | at most 0.7 % | 0.22 % | 0.31 % | 0.31 % | ripple | met |
 | carrier_loss (own) | at most 2 us | 1.28 us | 0.93 us | 0.81 us | carrier_loss | met |
 | control_lateness_min (own) | at least 0 deg | 29.7 deg | 23.7 deg | 21.4 deg | ctrl | met |
 | control_lateness_max (own) | at most 45 deg | 42.4 deg | 37.7 deg | 33.6 deg | ctrl | met |
@@ -57,15 +59,16 @@ design reviews.
 | rect_lag (own) | at most 20 deg | 15.7 deg | 12.9 deg | 18.8 deg | rect | met |
 | rect_ires (own) | at most 0.1 uA | −0.005 uA | 0.055 uA | 0.239 uA | rect | missed at ff |
 
-The detector's output against the input amplitude (transfer bench, same run). At ss the
-30 mV point reads low, because the hold loop is still rising at a tenth of full scale when
-the holder switches (design notes, layout); the accuracy and transfer_error rows take it.
+The detector's output against the input amplitude (transfer bench). Each point is the
+mean of out over ten carrier periods after the level has settled, and the bench prints
+the drift between the two halves of each window (at most 0.40 mV in these runs). At ss
+the 30 mV point reads 26.5 mV, and the accuracy there is set by the 300 mV point.
 
 | A (mV) | 30 | 84 | 138 | 192 | 246 | 300 |
 |---|---|---|---|---|---|---|
-| out at ss_1v62_m40C (mV) | 15.3 | 80.3 | 136.1 | 188.6 | 237.5 | 283.6 |
-| out at tt_1v80_27C (mV) | 32.8 | 88.3 | 145.8 | 202.0 | 255.7 | 307.5 |
-| out at ff_1v98_125C (mV) | 44.5 | 96.5 | 153.0 | 211.3 | 269.2 | 325.5 |
+| out at ss_1v62_m40C (mV) | 26.5 | 81.1 | 136.9 | 189.3 | 238.2 | 284.2 |
+| out at tt_1v80_27C (mV) | 33.0 | 88.7 | 146.2 | 202.4 | 256.2 | 307.9 |
+| out at ff_1v98_125C (mV) | 44.6 | 96.8 | 153.2 | 211.6 | 269.4 | 325.7 |
 
 The drawn blocks, from their own configurations (`signoff run signoff/eripa_hold.toml`
 and `signoff/eripa_ctrl.toml`, same day, extracted):
@@ -77,8 +80,8 @@ and `signoff/eripa_ctrl.toml`, same day, extracted):
 
 Every row that is missed anywhere, and every part not built yet, is listed with its
 figure and reason in signoff/pending, which CI prints. The runs kept outside CI are
-recorded in doc/mismatch.rst (`make mismatch`, ripple over 50 seeds: 1.894 % worst,
-0.467 % mean) and doc/crossings.rst (`make crossings`, misses listed in signoff/pending),
+recorded in doc/mismatch.rst (`make mismatch`, ripple over 50 seeds: 1.870 % worst,
+0.456 % mean) and doc/crossings.rst (`make crossings`, misses listed in signoff/pending),
 both run on 2026-12-25 on this design.
 
 ## Set-up
