@@ -488,11 +488,11 @@ so its supply figures are the OTA's output current on a 50 mV, 5 ns edge.
        layout plan.
      - open with the OTA layout (pending layout)
 
-Review of the detector benches' windows
----------------------------------------
+Review of the benches and the README
+------------------------------------
 
-One case was found in the benches themselves, from detector runs at ss_1v62_m40C with
-the output written out.
+Two cases were found in the detector benches and the README, from detector runs with the
+output written out.
 
 .. list-table::
    :header-rows: 1
@@ -509,3 +509,9 @@ the output written out.
      - serious
      - Windows moved after wake-up; each level's drift is printed.
      - transfer, ripple, supply benches
+   * - Z2
+     - Under mismatch a 30 mV carrier can read as no carrier, and a DC load on out costs
+       accuracy; the README stated neither.
+     - minor
+     - The README states both.
+     - rect_mismatch (pending); none for the load

@@ -3,9 +3,14 @@
 ERIPA is an amplitude detector for the 6.78 MHz receive path of a wireless-charging
 chip, on SKY130 with 1.8 V devices. It turns the differential carrier on inp and inn
 into a ground-referenced DC voltage on out equal to the carrier's peak amplitude, from
-30 to 300 mV, untrimmed. The signal travels as a current from the OTA to the output
-resistor, and a dual peak hold lets one hold capacitor hold while the other discharges,
-so the output releases within 2 us after a 20 dB drop.
+30 to 300 mV, untrimmed. This holds without mismatch. Under mismatch the rectifier's rest
+current and the OTA's output offsets are about as large as the signal current at 30 mV,
+so on some dies a 30 mV carrier reads no higher than no carrier (rect_mismatch in
+signoff/pending). out is unbuffered, with about 80 kOhm of source resistance (RL and R2
+in series). Every figure here is for a 1 pF load with no DC path. The signal travels as
+a current from the OTA to the output resistor, and a dual peak hold lets one hold
+capacitor hold while the other discharges, so the output releases within 2 us after a
+20 dB drop.
 
 ```
  inp ──┬──────────────► OTA ══ip/in══► RECT ──irect, pol──► HOLD ──► out
